@@ -39,16 +39,16 @@ itp1 0    g1p dc 0 ac 0
 itn1 g1n 0    dc 0 ac 0
 
 * integrator, summing nodes
-cfp1  o1n s1p 8.21p
-cfn1  o1p s1n 8.21p
-cb1p1 s1p a1p 4.53p
+cfp1  o1n s1p 10.67p
+cfn1  o1p s1n 10.67p
+cb1p1 s1p a1p 5.88p
 rb1p1 a1p 0 1k
-cb1n1 s1n a1n 4.53p
+cb1n1 s1n a1n 5.88p
 rb1n1 a1n 0 1k
-cb2p1 s1p 0 6.23p
-cb2n1 s1n 0 6.23p
-cb3p1 s1p vcm1 1.27p
-cb3n1 s1n vcm1 1.27p
+cb2p1 s1p 0 8.09p
+cb2n1 s1n 0 8.09p
+cb3p1 s1p vcm1 1.65p
+cb3n1 s1n vcm1 1.65p
 cpp1  s1p 0 0.3p
 cpn1  s1n 0 0.3p
 
@@ -89,18 +89,18 @@ itp2 0    g2p dc 0 ac 0
 itn2 g2n 0    dc 0 ac 0
 
 * integrator, summing nodes
-cfp2  o2n s2p 8.21p
-cfn2  o2p s2n 8.21p
-cb1p2 s2p a2p 4.53p
+cfp2  o2n s2p 10.67p
+cfn2  o2p s2n 10.67p
+cb1p2 s2p a2p 5.88p
 rb1p2 a2p 0 1k
-cb1n2 s2n a2n 4.53p
+cb1n2 s2n a2n 5.88p
 rb1n2 a2n 0 1k
 cpp2  s2p 0 0.3p
 cpn2  s2n 0 0.3p
 
 * outputs
-cl1p2 o2p vcm2 4.95p
-cl1n2 o2n vcm2 4.95p
+cl1p2 o2p vcm2 6.44p
+cl1n2 o2n vcm2 6.44p
 cwp2  o2p 0 0.2p
 cwn2  o2n 0 0.2p
 
@@ -137,18 +137,18 @@ itp3 0    g3p dc 0 ac 0
 itn3 g3n 0    dc 0 ac 0
 
 * integrator, summing nodes
-cfp3  o3n s3p 8.21p
-cfn3  o3p s3n 8.21p
-cb1p3 s3p 0 1.37p
-cb1n3 s3n 0 1.37p
-cb2p3 s3p vcm3 4.95p
-cb2n3 s3n vcm3 4.95p
+cfp3  o3n s3p 10.67p
+cfn3  o3p s3n 10.67p
+cb1p3 s3p 0 1.78p
+cb1n3 s3n 0 1.78p
+cb2p3 s3p vcm3 6.44p
+cb2n3 s3n vcm3 6.44p
 cpp3  s3p 0 0.3p
 cpn3  s3n 0 0.3p
 
 * outputs
-cl1p3 o3p 0 6.23p
-cl1n3 o3n 0 6.23p
+cl1p3 o3p 0 8.09p
+cl1n3 o3n 0 8.09p
 cl2p3 o3p 0 1p
 cl2n3 o3n 0 1p
 cwp3  o3p 0 0.2p
@@ -187,16 +187,16 @@ itp4 0    g4p dc 0 ac 0
 itn4 g4n 0    dc 0 ac 0
 
 * integrator, summing nodes
-cfp4  o4n s4p 8.21p
-cfn4  o4p s4n 8.21p
-cb1p4 s4p 0 1.37p
-cb1n4 s4n 0 1.37p
+cfp4  o4n s4p 10.67p
+cfn4  o4p s4n 10.67p
+cb1p4 s4p 0 1.78p
+cb1n4 s4n 0 1.78p
 cpp4  s4p 0 0.3p
 cpn4  s4n 0 0.3p
 
 * outputs
-cl1p4 o4p vcm4 1.27p
-cl1n4 o4n vcm4 1.27p
+cl1p4 o4p vcm4 1.65p
+cl1n4 o4n vcm4 1.65p
 cwp4  o4p 0 0.2p
 cwn4  o4n 0 0.2p
 
@@ -233,16 +233,16 @@ itp5 0    g5p dc 0 ac 0
 itn5 g5n 0    dc 0 ac 0
 
 * integrator, summing nodes
-cfp5  o5n s5p 8.21p
-cfn5  o5p s5n 8.21p
-cb1p5 s5p a5p 4.53p
+cfp5  o5n s5p 10.67p
+cfn5  o5p s5n 10.67p
+cb1p5 s5p a5p 5.88p
 rb1p5 a5p 0 1k
-cb1n5 s5n a5n 4.53p
+cb1n5 s5n a5n 5.88p
 rb1n5 a5n 0 1k
-cb2p5 s5p 0 6.23p
-cb2n5 s5n 0 6.23p
-cb3p5 s5p vcm5 1.27p
-cb3n5 s5n vcm5 1.27p
+cb2p5 s5p 0 8.09p
+cb2n5 s5n 0 8.09p
+cb3p5 s5p vcm5 1.65p
+cb3n5 s5n vcm5 1.65p
 cpp5  s5p 0 0.3p
 cpn5  s5n 0 0.3p
 

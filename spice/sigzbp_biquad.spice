@@ -14,12 +14,12 @@
 * widths are set for settling only, so the injected charge stays small.
 
 .subckt sigzbp_tg_large a b on on_b vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6.2 pF branch, ron 5.3 kOhm at vcm, ss_cold
-xp a on_b b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, shortest with a model
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8.1 pF branch, ron 2.7 kOhm at vcm, ss_cold
+xp a on_b b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, shortest with a model
 .ends sigzbp_tg_large
 
 .subckt sigzbp_tg_small a b on on_b vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1.3 pF branch and resets
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1.6 pF branch and resets
 xp a on_b b vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends sigzbp_tg_small
 
@@ -108,22 +108,22 @@ cw_s1p s1p vss 60f
 cw_s1n s1n vss 60f
 cw_s2p s2p vss 60f
 cw_s2n s2n vss 60f
-cw_v1p v1p vss 150f
-cw_v1n v1n vss 150f
-cw_outp outp vss 150f
-cw_outn outn vss 150f
-cw_b46p b46p vss 95f
-cw_b46n b46n vss 95f
+cw_v1p v1p vss 195f
+cw_v1n v1n vss 195f
+cw_outp outp vss 195f
+cw_outn outn vss 195f
+cw_b46p b46p vss 124f
+cw_b46n b46n vss 124f
 cw_t46p t46p vss 15f
 cw_t46n t46n vss 15f
-cw_b6p b6p vss 20f
-cw_b6n b6n vss 20f
+cw_b6p b6p vss 26f
+cw_b6n b6n vss 26f
 cw_t6p t6p vss 10f
 cw_t6n t6n vss 10f
-cw_b5p b5p vss 75f
-cw_b5n b5n vss 75f
+cw_b5p b5p vss 97f
+cw_b5n b5n vss 97f
 cw_t5p t5p vss 15f
 cw_t5n t5n vss 15f
-cw_inp inp vss 90f
-cw_inn inn vss 90f
+cw_inp inp vss 117f
+cw_inn inn vss 117f
 .ends sigzbp_biquad

@@ -23,7 +23,7 @@ GAIN_DB = 12.0
 
 # ------------------------------------------------------------------ drawn capacitors
 UNIT_UM = 7.0                 # unit cap_mim_m3_1, about 0.103 pF at tt
-INTEGRATOR_UNITS = 80         # C1 = C2 = 8.2 pF, set by kT/C and sampled OTA noise
+INTEGRATOR_UNITS = 104        # C1 = C2 = 10.7 pF, set by kT/C and sampled OTA noise
 SHORTEST_UM = 2.0             # shortest fractional unit that is drawn
 GRID_UM = 0.05
 TOLERANCE = 0.002             # fo or Q moved by rounding before a fraction is drawn
