@@ -2,17 +2,24 @@
 # Makefile               sigzbp build, benches and sign-off
 # ==============================================================================
 
-SHELL   := /bin/bash
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER  ?= tt
+SHELL     := /bin/bash
+PYTHON    ?= python3
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER    ?= tt
+OUTSIDE   := signoff/outside/sigzbp_outside.toml
+CROSSINGS := ss_cold_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv
 
-.PHONY: all channel caps check test signoff ripple clean
+.PHONY: all deps channel caps check test signoff ripple reset step crossings mismatch clean
 
 # whole channel at one corner
 all: channel
 
-channel:
+# Python packages that the benches' post scripts and the tests import
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+channel: deps
 	signoff sim signoff/sigzbp.toml channel tone ringdown current --corner $(CORNER)
 
 # capacitor file from the design script
@@ -20,13 +27,13 @@ caps:
 	cd python && $(PYTHON) -m sigzbp.design --write
 
 # measurement and design tests
-check:
+check: deps
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs
 test: check signoff
 
-signoff:
+signoff: deps
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
@@ -37,6 +44,23 @@ signoff:
 # supply leak at 10 and 20 mV of ripple, same seeds, outside CI
 ripple:
 	signoff sim signoff/sigzbp.toml supply --corner tt --samples 2 --at ripple=0.01,0.02 --out build/ripple
+
+# start from a V1 state of -0.4, 0 and +0.4 V after the reset, outside CI
+reset:
+	signoff sim signoff/sigzbp.toml supply --corner tt --samples 2 --at kick=-0.4,0,0.4 --out build/reset
+
+# OTA charge-step overshoot, for comparison with pm_deg, outside CI
+step:
+	signoff sim $(OUTSIDE) step --corner ss_cold,ff_hot --out build/step
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings:
+	signoff sim $(OUTSIDE) startup stability clkgen ringdown --corner $(CROSSINGS) --out build/crossings
+
+# fixed-seed mismatch records, outside CI
+mismatch:
+	signoff sim $(OUTSIDE) supply --corner ss_cold --samples 16 --out build/mismatch/supply
+	signoff sim $(OUTSIDE) ringdown tone --corner tt --samples 8 --out build/mismatch/tt
 
 clean:
 	rm -rf build

@@ -3,13 +3,10 @@
 
 .include ../spice/sigzbp.spice
 .include adc.inc
+.include drive.inc
 
-* supply, clock, power-down
+* supply
 vsup vdd 0 {vdd}
-vclk clk_s 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
-rclk clk_s clk 1k
-vpd pd_s 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
-rpd pd_s pd 1k
 
 * tissue and excitation
 * 100 uApp at 50 kHz through 1 kOhm of tissue gives 99 mVpp between the

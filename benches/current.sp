@@ -3,15 +3,13 @@
 
 .include ../spice/sigzbp.spice
 .include adc.inc
+.include drive.inc
+.param pd_again=80u
 
-* supply, clock, power-down
+* supply, and power-down again at 80 us
 * The ADC load has its own supply so that vsup carries the channel alone.
 vsup vdd 0 {vdd}
 vadc vdd_adc 0 {vdd}
-vclk clk_s 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
-rclk clk_s clk 1k
-vpd pd_s 0 pwl(0 {vdd} 10u {vdd} 10.005u 0 80u 0 80.005u {vdd})
-rpd pd_s pd 1k
 
 vcmi cm_s 0 {vdd/2}
 rinp cm_s inp 1k

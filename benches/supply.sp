@@ -3,22 +3,26 @@
 
 .include ../spice/sigzbp.spice
 .include adc.inc
+.include drive.inc
 
 .param fin=50k amp=0.02 ripple=0.02 polarity=1
 
-* supply with its tone, clock, power-down
+* supply with its tone
 * The second run flips the tone on vdd. The ADC load sits on the same supply.
 vsup vdd 0 sin({vdd} {polarity*ripple} {fin})
-vclk clk_s 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
-rclk clk_s clk 1k
-vpd pd_s 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
-rpd pd_s pd 1k
 
 * 20 mVpp differential input tone
 vinp in_p 0 sin({vdd/2} {amp/4} {fin})
 vinn in_n 0 sin({vdd/2} {-amp/4} {fin})
 rinp in_p inp 1k
 rinn in_n inn 1k
+
+* start state
+* Outside sign-off, kick gives V1 a start state of that many volts 2 us after
+* the reset, by a bench charge of C1 kick/2 on each summing node.
+.param kick=0 c1=10.67p
+ikickp xdut.xbq.s1p 0 pulse(0 {kick*c1/2/1u} 12u 1n 1n 1u 1)
+ikickn 0 xdut.xbq.s1n pulse(0 {kick*c1/2/1u} 12u 1n 1n 1u 1)
 
 xdut vdd 0 pd clk inp inn outp outn smp sigzbp
 xadc vdd 0 smp outp outn adcp adcn adc_load

@@ -3,15 +3,12 @@
 
 .include ../spice/sigzbp.spice
 .include adc.inc
+.include drive.inc
 
 .param fin=50k amp=0.2
 
-* supply, clock, power-down
+* supply
 vsup vdd 0 {vdd}
-vclk clk_s 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
-rclk clk_s clk 1k
-vpd pd_s 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
-rpd pd_s pd 1k
 
 * 200 mVpp differential through 1 kOhm per side
 vinp in_p 0 sin({vdd/2} {amp/4} {fin})
