@@ -23,6 +23,8 @@ def main():
     tones = measure.fft_tones(got.output[-100:], records.RATE_HZ, records.TONE_HZ)
     records.figure("hd3_fft_dbc", measure.decibels(tones[2] / tones[0]))
     records.figure("fit_residual_mv", 1e3 * output.residual)
+    records.figure("ring_khz", output.ring.damped_hz / 1e3)
+    records.figure("ring_q", output.ring.quality)
 
 
 records.run(main)

@@ -89,6 +89,92 @@ def test_sine_fit_refuses_bad_records():
         measure.sine_fit(time, values, 50e3)
 
 
+# ------------------------------------------------------------------ free ring
+
+def off_ideal(damped, quality, start=20e-6, count=150, harmonic3_dbc=-80.0, ring_amplitude=0.3):
+    decay = math.sqrt(quality**2 - 0.25) / (math.pi * damped)
+    time = start + np.arange(count) * PERIOD
+    angle = 2 * math.pi * 50e3 * time
+    tone = 0.4 * np.sin(angle + 0.4) + 0.4 * 10 ** (harmonic3_dbc / 20) * np.sin(3 * angle + 1.0)
+    settle = ring_amplitude * np.exp(-(time - 10e-6) / decay) * np.cos(2 * math.pi * damped * time + 1.1)
+    return time, tone + settle + 0.01
+
+
+def third(fit):
+    return 20 * math.log10(fit.harmonics[2] / fit.amplitude)
+
+
+def test_free_ring_reads_gain_and_hd3_beside_an_off_ideal_ring():
+    time, values = off_ideal(49.5e3, 7.0)
+    fit = measure.tone_with_ring(time, values, 50e3, records.RING, harmonics=3)
+    assert 20 * math.log10(fit.amplitude / 0.4) == pytest.approx(0.0, abs=0.01)
+    assert third(fit) == pytest.approx(-80.0, abs=1.0)
+    assert fit.ring.damped_hz == pytest.approx(49.5e3, rel=1e-4)
+    assert fit.ring.quality == pytest.approx(7.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("damped, quality", [(49.5e3, 7.0), (49.82e3, 6.54), (52e3, 5.0), (47e3, 9.0)])
+def test_free_ring_beats_the_fixed_ring(damped, quality):
+    time, values = off_ideal(damped, quality)
+    fixed = measure.sine_fit(time, values, 50e3, records.RING, harmonics=3)
+    free = measure.tone_with_ring(time, values, 50e3, records.RING, harmonics=3)
+    assert abs(third(fixed) + 80) > 2.0
+    assert abs(third(free) + 80) < 0.1
+    assert free.residual < fixed.residual / 100
+
+
+def test_free_ring_holds_gain_and_hd3_when_the_window_moves():
+    fits = [measure.tone_with_ring(*off_ideal(49.5e3, 7.0, start), 50e3, records.RING, harmonics=3) for start in (20e-6, 70e-6)]
+    assert fits[0].amplitude == pytest.approx(fits[1].amplitude, rel=1e-4)
+    assert third(fits[0]) == pytest.approx(third(fits[1]), abs=0.1)
+
+
+def test_free_ring_reads_a_tone_in_noise_without_a_ring():
+    time = 20e-6 + np.arange(150) * PERIOD
+    noise = 1e-4 * np.random.default_rng(7).standard_normal(time.size)
+    fit = measure.tone_with_ring(time, 0.4 * np.sin(2 * math.pi * 50e3 * time) + noise, 50e3, records.RING)
+    assert fit.amplitude == pytest.approx(0.4, abs=5e-5)
+    assert fit.residual == pytest.approx(1e-4, rel=0.2)
+
+
+def test_free_ring_refuses_short_and_garbled_records():
+    time, values = off_ideal(49.5e3, 7.0)
+    assert measure.tone_with_ring(time[:45], values[:45], 50e3, records.RING).amplitude == pytest.approx(0.4, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_with_ring(time[:40], values[:40], 50e3, records.RING)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_with_ring(time, values[:-1], 50e3, records.RING)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_with_ring([], [], 50e3, records.RING)
+    values[60] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.tone_with_ring(time, values, 50e3, records.RING)
+
+
+@pytest.mark.parametrize("growth_s", [math.inf, 200e-6])
+def test_free_ring_refuses_a_ring_that_does_not_decay(growth_s):
+    time, values = off_ideal(49.5e3, 7.0, ring_amplitude=0.0)
+    values += 0.01 * np.exp((time - time[0]) / growth_s) * np.cos(2 * math.pi * 49.5e3 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_with_ring(time, values, 50e3, records.RING, harmonics=3)
+
+
+@pytest.mark.parametrize("outside, inside", [((43e3, 7.0), (45.5e3, 7.0)), ((57e3, 7.0), (54.5e3, 7.0)),
+                                             ((49.5e3, 2.0), (49.5e3, 3.2)), ((49.5e3, 16.0), (49.5e3, 11.5))])
+def test_free_ring_refuses_a_ring_beyond_its_limits(outside, inside):
+    with pytest.raises(measure.MeasureError):
+        measure.tone_with_ring(*off_ideal(*outside, ring_amplitude=0.05), 50e3, records.RING, harmonics=3)
+    fit = measure.tone_with_ring(*off_ideal(*inside, ring_amplitude=0.05), 50e3, records.RING, harmonics=3)
+    assert third(fit) == pytest.approx(-80.0, abs=0.1)
+
+
+def test_free_ring_refuses_a_search_that_does_not_converge(monkeypatch):
+    descend = measure._descend
+    monkeypatch.setattr(measure, "_descend", lambda *args: descend(*args)[:2] + (False,))
+    with pytest.raises(measure.MeasureError):
+        measure.tone_with_ring(*off_ideal(49.5e3, 7.0), 50e3, records.RING)
+
+
 # ------------------------------------------------------------------ FFT tones
 
 def test_fft_tones_of_a_coherent_record():
@@ -173,3 +259,32 @@ def test_rejection_stays_finite_for_no_leak(leak):
     figures = rejection(*supply_runs(leak))
     assert math.isfinite(figures["rejection_db"])
     assert figures["rejection_db"] > 100
+
+
+def test_rejection_beside_an_off_ideal_ring():
+    plus, minus = supply_runs(4.0 / 100 * 0.02)
+    decay = math.sqrt(7.0**2 - 0.25) / (math.pi * 49.5e3)
+    settle = np.exp(-(plus.time - 10e-6) / decay) * np.cos(2 * math.pi * 49.5e3 * plus.time)
+    plus.output += 5e-3 * settle + 1e-3 * settle
+    minus.output += 5e-3 * settle - 1e-3 * settle
+    figures = rejection(plus, minus)
+    assert figures["signal_gain_db"] == pytest.approx(12.04, abs=0.01)
+    assert figures["rejection_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_rejection_floors_a_leak_below_the_residual():
+    plus, minus = supply_runs(1e-6)
+    noise = 20e-6 * np.random.default_rng(3).standard_normal(plus.time.size)
+    plus.output += noise
+    minus.output -= noise
+    figures = rejection(plus, minus)
+    residual = measure.tone_with_ring(plus.time, noise + 1e-6 * np.sin(2 * math.pi * 50e3 * plus.time + 0.7), 50e3, records.RING).residual
+    assert figures["leak_uv"] == pytest.approx(1e6 * residual, rel=1e-9)
+    assert 15 < figures["leak_uv"] < 21
+
+
+def test_rejection_refuses_runs_that_start_apart():
+    plus, minus = supply_runs(1e-4)
+    minus.time = minus.time + PERIOD
+    with pytest.raises(measure.MeasureError):
+        rejection(plus, minus)

@@ -110,6 +110,14 @@ def ringdown(samples, rate):
 
 # ------------------------------------------------------------------ sine fit with the filter's ring
 
+RING_SPAN = 0.1           # searched ring frequency, either side of the start
+RING_Q = (3.0, 12.0)      # searched ring Q
+WIDE_SPAN = 0.5           # wider search that judges a ring held at a limit
+WIDE_Q = (0.6, 1e3)
+RING_LEAST = 2.0          # shortest record, in decay times of the start ring
+RING_CLEAR = 25.0         # drop in squared error, over residual variance, that counts
+
+
 @dataclass
 class Tone:
     amplitude: float
@@ -117,21 +125,24 @@ class Tone:
     offset: float
     residual: float
     harmonics: tuple = ()
+    ring: Ring = None
 
 
-def sine_fit(time, values, frequency, ring=None, harmonics=1):
-    """Least-squares tone at a known frequency, with DC and its harmonics.
+def _ring(damped, quality):
+    decay = math.sqrt(quality**2 - 0.25) / (math.pi * damped)
+    return Ring(quality / (math.pi * decay), damped, quality, decay)
 
-    ring = (damped Hz, decay s) adds a decaying tone at the filter's pole, so a
-    start-up ring still in the record does not move the fitted amplitude.
-    """
+
+def _prepare(time, values, frequency):
     time, values = _clean(time, "time"), _clean(values, "tone")
     if time.size != values.size:
         raise MeasureError("time and tone records differ in length")
     if frequency <= 0:
         raise MeasureError("tone frequency must be positive")
-    start = time[0]
-    moment = time - start
+    return time - time[0], values
+
+
+def _solve(moment, values, frequency, ring, harmonics):
     columns = [np.ones_like(moment)]
     for order in range(1, harmonics + 1):
         angle = 2 * math.pi * frequency * order * moment
@@ -145,22 +156,89 @@ def sine_fit(time, values, frequency, ring=None, harmonics=1):
     if basis.shape[1] > values.size:
         raise MeasureError("too few samples for the fit")
     weights, *_ = np.linalg.lstsq(basis, values, rcond=None)
-    residual = float(np.sqrt(np.mean((values - basis @ weights) ** 2)))
+    return basis, weights, values - basis @ weights
+
+
+def _tone(weights, error, harmonics, ring=None):
+    residual = float(np.sqrt(np.mean(error**2)))
     amplitudes = tuple(math.hypot(weights[2 * order - 1], weights[2 * order]) for order in range(1, harmonics + 1))
     phase = math.atan2(-weights[2], weights[1])
-    return Tone(amplitudes[0], phase, float(weights[0]), residual, amplitudes)
+    return Tone(amplitudes[0], phase, float(weights[0]), residual, amplitudes, ring)
+
+
+def sine_fit(time, values, frequency, ring=None, harmonics=1):
+    """Least-squares tone at a known frequency, with DC and its harmonics.
+
+    ring = (damped Hz, decay s) adds a decaying tone at the filter's pole, so a
+    start-up ring still in the record does not move the fitted amplitude.
+    """
+    moment, values = _prepare(time, values, frequency)
+    _, weights, error = _solve(moment, values, frequency, ring, harmonics)
+    return _tone(weights, error, harmonics)
+
+
+def _descend(error, point, low, high):
+    """Levenberg-Marquardt, clipped to a box: the point, its squared error and whether it converged."""
+    now = error(point)
+    damping = 1e-3
+    for _ in range(200):
+        jacobian = np.column_stack([(error(point + step) - now) / 1e-6 for step in np.eye(point.size) * 1e-6])
+        gradient = jacobian.T @ now
+        normal = jacobian.T @ jacobian
+        system = normal + damping * np.diag(np.diag(normal))
+        trial = np.clip(point - np.linalg.lstsq(system, gradient, rcond=None)[0], low, high)
+        after = error(trial)
+        move = trial - point
+        predicted = -2 * move @ gradient - move @ normal @ move
+        actual = now @ now - after @ after
+        if predicted <= 1e-12 * (now @ now) or damping > 1e10:
+            return point, now @ now, True
+        ratio = actual / predicted
+        damping *= 1 / 3 if ratio > 0.75 else 4 if ratio < 0.25 else 1
+        if actual > 0:
+            point, now = trial, after
+            if np.abs(move).max() < 1e-7:
+                return point, now @ now, True
+    return point, now @ now, False
 
 
 def tone_with_ring(time, values, frequency, ring, harmonics=1):
-    """As sine_fit, with the ring's frequency and decay searched near the given ones."""
+    """As sine_fit, with the ring's frequency and Q fitted as well, starting from ring.
+
+    The amplitudes enter linearly, so every trial ring is solved exactly and the
+    search moves the ring's frequency (kHz) and Q alone.
+    """
+    moment, values = _prepare(time, values, frequency)
     damped, decay = ring
-    best = None
-    for scale in np.linspace(0.94, 1.06, 25):
-        for stretch in (0.5, 0.7, 1.0, 1.4, 2.0):
-            fit = sine_fit(time, values, frequency, (damped * scale, decay * stretch), harmonics)
-            if best is None or fit.residual < best.residual:
-                best = fit
-    return best
+    start = _ring(damped, math.pi * math.hypot(damped, 1 / (2 * math.pi * decay)) * decay)
+    if moment[-1] < RING_LEAST * start.decay_s:
+        raise MeasureError(f"a record of {moment[-1] * 1e6:.1f} us can't tell the ring from the tone")
+
+    def error(point):
+        trial = _ring(point[0] * 1e3, point[1])
+        return _solve(moment, values, frequency, (trial.damped_hz, trial.decay_s), harmonics)[2]
+
+    # search within the limits
+    centre = start.damped_hz / 1e3
+    low = np.array([centre * (1 - RING_SPAN), RING_Q[0]])
+    high = np.array([centre * (1 + RING_SPAN), RING_Q[1]])
+    point, cost, converged = _descend(error, np.array([centre, start.quality]), low, high)
+    if not converged:
+        raise MeasureError("the ring fit does not converge")
+
+    # A ring held at a limit, which fits far better beyond it, is not the filter's.
+    # The wider search only has to find a better point, so it need not converge.
+    if np.any((point <= low) | (point >= high)):
+        outer = np.array([centre * (1 - WIDE_SPAN), WIDE_Q[0]]), np.array([centre * (1 + WIDE_SPAN), WIDE_Q[1]])
+        wide, least, _ = _descend(error, point, *outer)
+        spread = least / max(values.size - 2 * harmonics - 5, 1)
+        if cost - least > RING_CLEAR * spread:
+            found = _ring(wide[0] * 1e3, wide[1])
+            raise MeasureError(f"the record rings at {found.damped_hz / 1e3:.2f} kHz with Q {found.quality:.3g}, outside the search")
+
+    fitted = _ring(point[0] * 1e3, point[1])
+    _, weights, error = _solve(moment, values, frequency, (fitted.damped_hz, fitted.decay_s), harmonics)
+    return _tone(weights, error, harmonics, fitted)
 
 
 # ------------------------------------------------------------------ FFT tones

@@ -15,7 +15,7 @@ RATE_HZ = 500e3
 TONE_HZ = 50e3
 HOLD_S = 0.5e-6            # read the ADC capacitor half a phase after it opened
 SETTLE_S = 20e-6           # pd falls at 10 us in every transient bench
-RING = (49.87e3, 40.8e-6)  # the filter's own ring, modelled in every tone fit
+RING = (49.87e3, 40.8e-6)  # ideal filter's ring, where every tone fit starts its search
 
 
 @dataclass
