@@ -1,5 +1,5 @@
 ********************************************************************************
-* sigzbp_ref.spice   beta-multiplier current reference and vcm divider
+* sigzbp_ref.spice   beta-multiplier current reference and vcm source
 ********************************************************************************
 
 .subckt sigzbp_ref vdd vss pd ib1 ib2 vcm
@@ -15,7 +15,7 @@ xmn2d d2    ngate nsrc  vss sky130_fd_pr__nfet_01v8     w=4    l=2  ad=1.16   as
 xmnc1 ngate vnc   d1    vss sky130_fd_pr__nfet_01v8     w=4    l=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide-swing diode, holds d1 near d2
 xmnc2 pbias vnc   d2    vss sky130_fd_pr__nfet_01v8     w=4    l=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* Use res_high_po here and in the divider, never res_xhigh_po, which misbehaves in ngspice.
+* Use res_high_po here and in the vcm string, never res_xhigh_po, which misbehaves in ngspice.
 xr1   nsrc  vss   vss   sky130_fd_pr__res_high_po_0p35  l=12.5                                             $ 13.4 kohm, sets 5 uA per branch
 
 * ------------------------------------------------------------------ core, pmos
@@ -64,17 +64,21 @@ xmxd  x     pd    vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 
 * ------------------------------------------------------------------ decoupling
 xcpb  pbias vdd   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                       $ 0.2 pF, pbias follows vdd ripple
 
-* ------------------------------------------------------------------ vcm divider
-* The divider has no power-down switch. It must stay on while pd is high,
-* because the filter's reset switches then hold capacitor plates at vcm.
-xrt1  vdd   dt1   vss   sky130_fd_pr__res_high_po_0p35  l=21.6                                             $ 8 x 22.5 kohm, 10 uA at 1.8 V
-xrt2  dt1   dt2   vss   sky130_fd_pr__res_high_po_0p35  l=21.6
-xrt3  dt2   dt3   vss   sky130_fd_pr__res_high_po_0p35  l=21.6
-xrt4  dt3   vcm   vss   sky130_fd_pr__res_high_po_0p35  l=21.6
-xrb1  vcm   db1   vss   sky130_fd_pr__res_high_po_0p35  l=21.6
-xrb2  db1   db2   vss   sky130_fd_pr__res_high_po_0p35  l=21.6
-xrb3  db2   db3   vss   sky130_fd_pr__res_high_po_0p35  l=21.6
-xrb4  db3   vss   vss   sky130_fd_pr__res_high_po_0p35  l=21.6
+* ------------------------------------------------------------------ vcm source
+* vcm is taken from the reference current, not from vdd. The low-Vt diode
+* follows the threshold of the OTA input pair, and xrv adds 1.2 times the PTAT
+* drop across xr1, which raises vcm from 0.78 V at ss_cold to 0.87 V at ff_hot,
+* where the OTA's output sinks need more room.
+xmv1a nv    pbias vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=2  ad=4.64   as=4.64   pd=32.58  ps=32.58  $ two units, 10 uA, drawn as the outputs
+xmv1b nv    pbias vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=2  ad=4.64   as=4.64   pd=32.58  ps=32.58
+xmcv  vcm   vpc   nv    vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=1  ad=4.64   as=4.64   pd=32.58  ps=32.58  $ cascode, keeps supply ripple out of the current
+xrv   vcm   dv    vss   sky130_fd_pr__res_high_po_0p35  l=15                                               $ 1.2 times xr1, PTAT part of vcm
+xmdv  dv    dv    vss   vss sky130_fd_pr__nfet_01v8_lvt w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ near its zero-TC current at 10 uA
+
+* The pull-down holds vcm at vss in power-down, because the diode alone would
+* leave it floating near one threshold. The reset switches then tie every
+* capacitor plate to vss.
+xmvd  vcm   pd    vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, speed does not matter
 
 xcv1  vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                       $ 3.6 pF in all, absorbs switch charge kicks
 xcv2  vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -88,5 +92,7 @@ cw_x     x     vss 5f
 cw_ib1   ib1   vss 20f
 cw_ib2   ib2   vss 20f
 cw_vcm   vcm   vss 20f
+cw_nv    nv    vss 10f
+cw_dv    dv    vss 5f
 
 .ends sigzbp_ref
