@@ -2,14 +2,15 @@
 # Makefile               sigzbp build, benches and sign-off
 # ==============================================================================
 
-SHELL     := /bin/bash
-PYTHON    ?= python3
-CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER    ?= tt
-OUTSIDE   := signoff/outside/sigzbp_outside.toml
-CROSSINGS := ss_cold_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv
+SHELL      := /bin/bash
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER     ?= tt
+OUTSIDE    := signoff/outside/sigzbp_outside.toml
+CROSSINGS  := ss_cold_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv
 
-.PHONY: all deps channel caps check test signoff ripple reset step crossings mismatch clean
+.PHONY: all deps layout channel caps check test signoff ripple reset step crossings mismatch clean
 
 # whole channel at one corner
 all: channel
@@ -19,7 +20,7 @@ deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-channel: deps
+channel: deps build/gds/sigzbp_ota.gds
 	signoff sim signoff/sigzbp.toml channel tone ringdown current --corner $(CORNER)
 
 # capacitor file from the design script
@@ -30,10 +31,19 @@ caps:
 check: deps
 	$(PYTHON) -m pytest -q tests
 
+# OTA layout and its picture; the GDS is built, never committed
+layout: build/gds/sigzbp_ota.gds doc/sigzbp_ota_layout.png
+
+build/gds/sigzbp_ota.gds: layout/sigzbp_ota.py
+	$(PYTHON_EXE) layout/sigzbp_ota.py
+
+doc/sigzbp_ota_layout.png: build/gds/sigzbp_ota.gds layout/plot_ota.py
+	$(PYTHON_EXE) layout/plot_ota.py
+
 # what CI runs
 test: check signoff
 
-signoff: deps
+signoff: deps build/gds/sigzbp_ota.gds
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \

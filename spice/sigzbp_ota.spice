@@ -148,14 +148,4 @@ xhold_pp   outp  pd_b  vcm   vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0
 xhold_nn   outn  pd    vcm   vss sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xhold_np   outn  pd_b  vcm   vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
-* estimated wire loads
-cw_outp   outp   vss 20f
-cw_outn   outn   vss 20f
-cw_foldp  foldp  vss 10f
-cw_foldn  foldn  vss 10f
-cw_tail   tail   vss 10f
-cw_ctrl   ctrl   vss 5f
-cw_vcmb   vcmb   vss 5f
-cw_ib     ib     vss 10f
-
 .ends sigzbp_ota

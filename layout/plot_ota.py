@@ -1,0 +1,43 @@
+# ==============================================================================
+# plot_ota.py            picture of the drawn OTA layout
+# ==============================================================================
+
+import os
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds" / "sigzbp_ota.gds"
+PNG = ROOT / "doc" / "sigzbp_ota_layout.png"
+TECH = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+
+# layers shown, bottom up
+SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (89, 44), (71, 20)]
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.set_config("default-text-size", "1.5")
+view.load_layout(str(GDS))
+view.load_layer_props(str(TECH))
+
+# keep the drawn layers only, so the picture stays readable at this size
+node = view.begin_layers()
+while not node.at_end():
+    props = node.current()
+    props.visible = (props.source_layer, props.source_datatype) in SHOWN or props.source_datatype == 5
+    node.next()
+
+view.max_hier()
+view.zoom_fit()
+cell = view.active_cellview().cell
+box = cell.dbbox()
+title = db.DText("sigzbp_ota, drawn layout", db.DTrans(db.DVector(box.left, box.top + 2.0)), 4.0, 0)
+cell.shapes(view.active_cellview().layout().layer(70, 5)).insert(title)
+view.zoom_box(box.enlarged(2.0, 5.0))
+PNG.parent.mkdir(parents=True, exist_ok=True)
+view.save_image_with_options(str(PNG), 700, 1300, 0, 0, 0, db.DBox(), False)
+print(f"{PNG.relative_to(ROOT)}: {PNG.stat().st_size // 1024} kB")
