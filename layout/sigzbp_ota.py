@@ -258,8 +258,8 @@ def core():
 
     # sinks and sources, ABBA ABBA, in pairs that share their supply stripe
     # Every dummy sits on the supply, so that neither half carries its load.
-    sink = lambda s, d: segment("ctrl", s, d, 1, 2.6, 6)
-    sinks = mirrored(dummy("vss", 2.6, 6) + sink("vss", "sinkp") + sink("sinkn", "vss")
+    sink = lambda s, d: segment("ctrl", s, d, 1, 4, 6)
+    sinks = mirrored(dummy("vss", 4, 6) + sink("vss", "sinkp") + sink("sinkn", "vss")
                      + sink("vss", "sinkn") + sink("sinkp", "vss"))
     source = lambda s, d: segment("vbp", s, d, 1, 14, 4, True)
     sources = mirrored(dummy("vdd", 14, 4, True) + source("vdd", "foldp") + source("foldn", "vdd")
@@ -281,7 +281,7 @@ def core():
 
     # bias and replica
     nbias = (segment("vcm", "tailr", "foldr", 4, 10, 2, True) + switch("pd", "vcm", "ctrl", "n")
-             + segment("ib", "ib", "vss", 1, 2, 1) + segment("vcmb", "vss", "sinkr", 1, 2.6, 6)
+             + segment("ib", "ib", "vss", 1, 2, 1) + segment("vcmb", "vss", "sinkr", 1, 4, 6)
              + segment("vbnc", "sinkr", "vcmb", 1, 6, 2)
              + segment("ib", "vbpc", "vss", 1, 0.42, 1.5) + segment("vbnc", "vss", "vbnc", 1, 0.42, 11)
              + segment("pd", "vbnc", "vss", 1, 0.42, 0.15) + segment("pd", "vss", "ib", 1, 0.42, 0.15)

@@ -46,7 +46,7 @@ xrep_in    foldr vcm   tailr vss sky130_fd_pr__nfet_01v8_lvt w=40    l=2    ad=1
 xrep_src   foldr vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=14    l=4    ad=4.06    as=4.06    pd=28.58  ps=28.58
 xrep_cp    vcmb  vbpc  foldr vdd sky130_fd_pr__pfet_01v8_lvt w=32    l=2    ad=9.28    as=9.28    pd=64.58  ps=64.58
 xrep_cn    vcmb  vbnc  sinkr vss sky130_fd_pr__nfet_01v8     w=6     l=2    ad=1.74    as=1.74    pd=12.58  ps=12.58
-xrep_sink  sinkr vcmb  vss   vss sky130_fd_pr__nfet_01v8     w=2.6   l=6    ad=0.754   as=0.754   pd=5.78   ps=5.78   $ diode through its cascode, gives vcmb
+xrep_sink  sinkr vcmb  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ diode through its cascode, gives vcmb
 
 * ==============================================================================
 * core
@@ -95,14 +95,14 @@ xcn_n1     outn  vbnc  sinkn vss sky130_fd_pr__nfet_01v8     w=12    l=2    ad=3
 xcn_n2     outn  vbnc  sinkn vss sky130_fd_pr__nfet_01v8     w=12    l=2    ad=3.48    as=3.48    pd=24.58  ps=24.58
 
 * NMOS sinks, gates driven by the CMFB
-xsink_p1   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=2.6   l=6    ad=0.754   as=0.754   pd=5.78   ps=5.78   $ 21 uA a side, long for low gm and flicker noise
-xsink_p2   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=2.6   l=6    ad=0.754   as=0.754   pd=5.78   ps=5.78
-xsink_p3   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=2.6   l=6    ad=0.754   as=0.754   pd=5.78   ps=5.78
-xsink_p4   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=2.6   l=6    ad=0.754   as=0.754   pd=5.78   ps=5.78
-xsink_n1   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=2.6   l=6    ad=0.754   as=0.754   pd=5.78   ps=5.78
-xsink_n2   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=2.6   l=6    ad=0.754   as=0.754   pd=5.78   ps=5.78
-xsink_n3   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=2.6   l=6    ad=0.754   as=0.754   pd=5.78   ps=5.78
-xsink_n4   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=2.6   l=6    ad=0.754   as=0.754   pd=5.78   ps=5.78
+xsink_p1   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 21 uA a side, long for low gm; w=4 keeps vdsat near 0.3 V at ff_hot for the output swing
+xsink_p2   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xsink_p3   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xsink_p4   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xsink_n1   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xsink_n2   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xsink_n3   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xsink_n4   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ==============================================================================
 * switched-capacitor CMFB
