@@ -2,8 +2,10 @@
 sigzbp design notes
 =====================
 
-Each note records a failure met while the first circuit was designed, with
-its cause and its fix. Figures name the run that made them.
+Each note records a failure met while the circuit was designed, with its
+cause and its fix. Figures name the run that made them. Notes 1 to 11 come
+from the first circuit, notes 12 on from closing the corners and drawing the
+OTA.
 
 1. Damping lost with the usual phase assignment
 ===============================================
@@ -83,9 +85,9 @@ run took 124 core-minutes. The budget is missed and stands in the open items.
 
 The first estimate at ff_hot is 81.9 uVrms against 80 (signoff sim, noise
 bench). kT/C gives 58.0 uVrms and the OTAs 57.7 uVrms, almost all of it OTA1
-reaching the output through the k5 branch. The row stays pending. Larger
-branch capacitors or more current in OTA1's input pair are the two ways to
-close it.
+reaching the output through the k5 branch. Integrators of 8.2 pF brought it
+to 76.6 uVrms, and a further capacitor scale (note 12) to 68.8 uVrms, so the
+row is met.
 
 9. Branches losing charge at ss_cold
 ====================================
@@ -126,5 +128,168 @@ capacitors.
 ``make ripple`` runs the supply bench at tt on two mismatch samples with 10
 and 20 mV of supply tone. Sample 1 reads 62.70 and 62.63 dB, sample 2 reads
 68.72 and 67.10 dB, so its leak grows from 14.6 to 35.2 uV, 2.4 times for
-twice the ripple. The cause has not been found. The rejection row is met with
-over 20 dB of margin at tt, and the review's 0.2 dB agreement stays open.
+twice the ripple. The cause was the vcm divider, which handed half of the
+supply tone to every vcm plate (note 14). The runs after that change are
+recorded in note 14.
+
+12. Noise margin of 4% at ff_hot
+================================
+
+The estimate at ff_hot was 76.6 uVrms against 80 (clean-clone sign-off run of
+1b16e78, schematic), kT/C 51.1 and the OTAs 57.1 uVrms. The OTA term is what
+each sample holds of the OTA's output noise over its whole bandwidth. A
+device breakdown of OTA1 in the configuration that k5 samples gave the input
+pair 52% of the noise power, the sinks 26%, the PMOS sources 17% and the
+cascodes 5%, nearly all of it thermal. The pair already runs at a gm/Id near
+20, so the excess factor of the loads could only be cut by more headroom,
+which the 1.62 V corner does not have.
+
+The sampled OTA noise falls with its load capacitance just as kT/C does, so
+every capacitor was scaled by 1.3 (C1 = C2 = 10.7 pF, 104 units), at no cost
+in current. The noise bench at ff_hot then read 67.3 uVrms, kT/C 44.8 and the
+OTAs 50.2 uVrms (signoff sim, noise bench, schematic). The wider sinks of
+note 15 raised it to 68.8 uVrms, kT/C 44.8 and the OTAs 52.2 uVrms.
+
+13. Scaled branches not settling at ss_cold
+===========================================
+
+After the capacitor scale the ring-down at ss_cold read 49.42 kHz and Q = 6.80
+(signoff sim, ringdown bench), against 49.82 kHz and 6.54 before. The large
+branches settle through two transmission gates in series, and their time
+constant grew with the capacitors. Doubling the large gates (nfet 4/0.15,
+pfet 8/0.35) brought the ring-down at ss_cold to 49.85 kHz and Q = 6.50 (same
+bench). The gates are switched bottom plate first, so the larger injected
+charge is signal-independent.
+
+14. Supply leak through vcm
+===========================
+
+vcm came from a vdd/2 divider, which put half of a supply tone on every vcm
+plate and on each CMFB, and the halves' mismatch made it differential. vcm is
+now the reference's own 10 uA, from a cascoded output like ib1 and ib2, into a
+low-threshold diode and a res_high_po string of 1.2 times the reference
+resistor. The diode tracks the input pair's threshold, and the string adds a
+part that rises with temperature, so vcm is 0.784 V at ss_cold, 0.812 V at tt
+and 0.870 V at ff_hot. The ripple on vcm from a 20 mV, 50 kHz supply tone fell
+from 10 mV to about 0.05 mV (reference alone, ngspice AC and transient).
+While pd is high a small nfet holds vcm at vss, so the reset switches hold
+every plate at vss, and the divider's 10 uA in power-down is gone (current
+bench at tt, 5.97 nA).
+
+The table below gives the rejection at ss_cold on two mismatch samples of the
+supply bench, with only the reference changed (signoff sim, supply bench,
+schematic OTA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - vcm source
+     - Sample 1
+     - Sample 2
+   * - vdd/2 divider
+     - 50.97 dB
+     - 54.71 dB
+   * - reference current into diode and string
+     - 72.50 dB
+     - 70.98 dB
+
+15. OTA gain at swing lost at ff_hot
+====================================
+
+With vcm at 0.87 V at ff_hot the low output swing reaches 0.67 V. The sinks
+needed 0.51 V there (vdsat 0.40 V, because the reference current is 1.43 times
+that at tt), so the NMOS cascode left saturation and the OTA gain at +-0.2 V
+of output fell to 64.7 dB against the 66 dB floor (signoff sim, ota_gain
+bench, schematic). The sinks and the replica sink were widened from 2.6 to
+4 um at 6 um long, which gives 68.2 dB at ff_hot, 72.9 dB at tt and 71.2 dB at
+ss_cold (same bench). Their higher gm raised the noise estimate at ff_hot
+from 67.3 to 68.8 uVrms.
+
+At the crossing of ff, 85 C and 1.62 V the same bench reads 41 dB, because
+there the PMOS sources and cascodes run out of headroom at the high swing.
+This stands in the open items (note 18).
+
+16. Step bench stopped at its first time step
+=============================================
+
+The OTA step bench, a transient on the loop benches' configurations, stopped
+at 2 ps with a time step too small at the bench inductors. KLU cannot take the
+first steps with the 1e6 H DC closures, and shorter inductors did not help.
+The deck uses the default sparse solver, as the noise bench does.
+
+17. Tone fit misled by the ring off the typical corner
+======================================================
+
+The fits took the filter's start-up ring at the ideal 49.87 kHz and 40.8 us,
+searched on a coarse grid. On a tone record at ss_cold the fit residual was
+1.68 mV, and the fitted HD3 (-74.49 dBc) was 1 dB from the FFT (-73.50 dBc);
+with the ring held at the ideal values it read -67.14 dBc. The ring's
+frequency and Q are now fitted by a separable least-squares search, which
+reads the same record at -73.28 dBc with a residual of 0.083 mV and a ring of
+49.43 kHz and Q = 6.81 (the record was made before the gates of note 13).
+
+18. Crossings of the ranges
+===========================
+
+Each block's shortest bench was run once at the crossings that the ranges
+allow (``make crossings``, extracted OTA, other blocks schematic). The table
+below gives the worst figure of each bench at each crossing. vcm is the
+startup bench's reading after the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Reference (uA)
+     - vcm (V)
+     - Smallest gap (ns)
+     - smp lead (ns)
+     - pm_deg
+     - cm_pm_deg
+     - fo (kHz)
+     - Q
+   * - ss, -20 C, 1.62 V, low R and C
+     - 11.40
+     - 0.842
+     - 8.16
+     - 13.0
+     - 80.6
+     - 87.9
+     - 50.02
+     - 6.42
+   * - ff, 85 C, 1.62 V, low R and C
+     - 14.52
+     - 0.868
+     - 6.31
+     - 10.3
+     - 78.0
+     - 91.7
+     - 49.91
+     - 6.34
+   * - ff, 85 C, 1.62 V, high R and C
+     - 9.61
+     - 0.791
+     - 7.70
+     - 12.6
+     - 79.4
+     - 90.1
+     - 50.00
+     - 6.42
+   * - ss, -20 C, 1.98 V, high R and C
+     - 7.46
+     - 0.785
+     - 6.35
+     - 10.3
+     - 81.8
+     - 89.8
+     - 49.98
+     - 6.44
+
+Every row that these benches serve holds at every crossing. The OTA's own
+gain row does not. At ff, 85 C and 1.62 V with low R and C its gain at
++-0.2 V of output is 41.1 dB, and 54.0 dB at 1.75 V, against 66 dB
+(ota_gain bench of the review of the changes, extracted OTA). The PMOS cascode
+has 0.08 V across it at the high swing, because the PMOS sources hold 0.47 V
+at the reference current of that corner. The tone bench there still reads
+11.69 dB and HD3 = -63.5 dBc (same review). The case is listed in the open
+items, because its fix costs noise or headroom at ss_cold.

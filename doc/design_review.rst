@@ -182,3 +182,98 @@ none in the first five changes.
      - Not fixed. The locked row has only a lower limit. The bench prints
        both readings, and the upper bound stands in ``signoff/pending``.
      - The startup bench's printed values (10.2 uA at tt, both readings).
+
+4. Review of the first circuit
+==============================
+
+The first circuit was read as a design review reads it, with its netlists,
+benches, post scripts and sign-off logs, and some runs were repeated with the
+supply split by block. The findings and what was done follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - CH1
+     - major
+     - The noise estimate read 76.6 uVrms at ff_hot against 80, with OTA1
+       through k5 as large as all the kT/C together.
+     - Fixed. Every capacitor scaled by 1.3, which lowers kT/C and the OTAs'
+       sampled noise alike (design notes 12 and 15).
+     - The noise row on the extracted OTA at every corner.
+   * - CH2
+     - major
+     - Rejection 45.7 dB at ss_cold, traced to the vdd/2 vcm divider.
+     - Fixed. vcm from the reference current into a low-threshold diode and
+       a res_high_po string, held at vss in power-down (design note 14).
+     - The rejection row at every corner and sample, and ``make mismatch``
+       with 16 samples at ss_cold.
+   * - CH3
+     - minor
+     - The tone fit held the ring at the ideal 49.87 kHz and 40.8 us and
+       misread HD3 at ss_cold.
+     - Fixed. The ring's frequency and Q are fitted (design note 17).
+     - ``test_free_ring_reads_gain_and_hd3_beside_an_off_ideal_ring`` (ring at
+       49.5 kHz, Q 7, HD3 of -80 dBc read within 1 dB) and
+       ``test_free_ring_beats_the_fixed_ring`` in ``tests/test_measure.py``.
+   * - CH4
+     - minor
+     - A sign-off run cost 100 core-minutes.
+     - Supply runs of 100 periods instead of 130 on the free-ring fit. The
+       CPU time of a clock period is still over its budget.
+     - The wall time of the clean-clone CI run. ``cpu_budget`` stays in
+       ``signoff/pending``.
+   * - CH5
+     - minor
+     - DR4's step comparison, DR5's +-0.4 V start and the startup ceiling had
+       not been run.
+     - Run. The startup ceiling is the row ``startup_ceiling`` (20 uA).
+     - ``make step``, ``make reset`` and ``make ripple`` (design note 19),
+       and the startup_ceiling row at every corner.
+
+5. Review of the changes after the first circuit
+================================================
+
+The vcm source, power-down to vss, the capacitor scale with its larger gates,
+the wider OTA sinks, the extracted OTA in every bench, the free-ring fits, the
+shorter supply runs and the new rows were reviewed by a reviewer who had only
+the specification, the plan and these changes. It worked the cases by
+arithmetic, re-fitted stored records, and ran the tone, ota_gain and noise
+benches at ff_hot and at the crossing of ff, 85 C and 1.62 V. It found the
+faults below and none in the other changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - AR1
+     - major
+     - At ff, 85 C and 1.62 V (low R and C) the OTA's gain at +-0.2 V of
+       output is 41.1 dB, and 54.0 dB at 1.75 V, against its 66 dB floor. The
+       high-side PMOS cascode has 0.08 V across it. The channel still holds,
+       with tone gain 11.69 dB and HD3 -63.5 dBc.
+     - Not fixed. The PMOS sources need lower overdrive or their bias a
+       smaller margin, which costs noise or the ss_cold headroom. Listed as
+       ``crossing_ota_gain`` in ``signoff/pending``.
+     - The ota_gain bench at that crossing, and the tone bench there
+       (reviewer's runs, recorded in design note 18).
+   * - AR2
+     - minor
+     - In the supply fit at ss_cold the free ring can settle away from the
+       filter's ring (50.68 kHz, Q 10.5 against 49.74 kHz, Q 6.47), and a
+       100 kHz term is left in the residual, so the leak reads 1.2 to 1.6 dB
+       high.
+     - Not fixed. The error only lowers the rejection figure. Fitting the
+       ring on the sum of the two runs and holding it in the difference is
+       the proposed fix. Listed as ``supply_fit_ring``.
+     - A re-fit of the stored records of ss_cold sample 1.
