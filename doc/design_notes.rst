@@ -293,3 +293,105 @@ has 0.08 V across it at the high swing, because the PMOS sources hold 0.47 V
 at the reference current of that corner. The tone bench there still reads
 11.69 dB and HD3 = -63.5 dBc (same review). The case is listed in the open
 items, because its fix costs noise or headroom at ss_cold.
+
+19. Step response and start state
+=================================
+
+``make step`` pushes 0.2 pC into each summing node of the four loop-bench
+configurations for 20 ns and reads the output's overshoot. At ss_cold and
+ff_hot every configuration settles to a 39.3 mV differential step with an
+overshoot under 0.0001%, which agrees with phase margins of 77.9 to 89.5 deg
+(stability bench, same corners), where a two-pole loop is overdamped.
+
+``make reset`` runs the supply bench at tt on two mismatch samples with a V1
+start state of -0.4, 0 and +0.4 V, given by a bench charge 2 us after pd falls.
+The table below gives the rejection of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start state
+     - Sample 1
+     - Sample 2
+   * - -0.4 V
+     - 64.89 dB
+     - 67.40 dB
+   * - reset
+     - 64.55 dB
+     - 67.32 dB
+   * - +0.4 V
+     - 63.98 dB
+     - 66.42 dB
+
+The -0.4 V start agrees with the reset within 0.34 dB, but the +0.4 V start
+reads 0.57 and 0.90 dB lower, against the 0.5 dB that the plan's review asks.
+The ring of that start is still a few millivolts at the end of the record and
+the supply tone modulates it slightly differently in the two runs, so a part
+of it stays in their difference. The error lowers the figure only, and every
+run meets the 55 dB stretch row. It stands in the open items.
+
+20. Mismatch record
+===================
+
+``make mismatch`` ran 16 fixed-seed samples of the supply bench at ss_cold and
+8 of the ringdown and tone benches at tt, on the extracted OTA. Every sample
+meets every row. The table below gives the lowest, the mean, the spread (one
+standard deviation) and the highest of each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Samples
+     - Lowest
+     - Mean
+     - Spread
+     - Highest
+   * - rejection at ss_cold (dB)
+     - 16
+     - 63.25
+     - 67.10
+     - 2.97
+     - 74.70
+   * - fo at tt (kHz)
+     - 8
+     - 49.98
+     - 50.05
+     - 0.040
+     - 50.11
+   * - Q at tt
+     - 8
+     - 6.411
+     - 6.423
+     - 0.006
+     - 6.430
+   * - passband gain at tt (dB)
+     - 8
+     - 11.97
+     - 11.98
+     - 0.009
+     - 12.00
+   * - HD3 at tt (dBc)
+     - 8
+     - -82.26
+     - -80.51
+     - 0.81
+     - -79.67
+
+Note that the tone and ringdown figures vary little because the capacitor
+units of one branch share a single mismatch draw in the capacitor file (units
+are written with m), so the record covers the transistors' mismatch and the
+ratio of each branch as a whole, not the spread between units.
+
+21. Supply leak against ripple after the vcm change
+===================================================
+
+``make ripple`` repeated the supply bench at tt on two mismatch samples with
+10 and 20 mV of supply tone, on the circuit with the new vcm source and the
+extracted OTA. Sample 1 reads 64.77 and 64.55 dB (leak 22.9 and 47.0 uV),
+sample 2 reads 66.30 and 67.32 dB (leak 19.3 and 34.2 uV). The leak is now
+nearly proportional to the ripple in sample 1, but sample 2 still differs by
+1.0 dB against the 0.2 dB that the plan's review asks (1.6 dB with the vdd/2
+divider). At 10 mV of ripple the leak is about 20 uV, near the level where the
+start-up residue of the two runs sets the fit's accuracy (design note 19). It
+stands in the open items.

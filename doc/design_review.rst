@@ -58,8 +58,9 @@ The findings below were worked out by arithmetic on the ideal z-domain filter.
        the switched loop's rest state. No figure unless outputs and summing
        nodes sit within 20 mV of vcm.
      - The stability and noise benches print the operating point and withhold
-       their figures outside 20 mV. The comparison of pm_deg with a transient
-       step's overshoot at ss_cold and ff_hot has not been run (pending).
+       their figures outside 20 mV. ``make step`` reads an overshoot under
+       0.0001% at ss_cold and ff_hot, in line with pm_deg of 77.9 to 89.5 deg
+       (design note 19).
    * - DR5
      - major
      - A start-up state still rings 0.64 mV after 150 periods and a fit over
@@ -69,9 +70,10 @@ The findings below were worked out by arithmetic on the ideal z-domain filter.
        opposite supply tone at one seed.
      - ``test_sine_fit_with_ring_holds_the_gain_when_the_window_moves`` and
        ``test_sine_fit_without_the_ring_is_misled_by_it``. ``make ripple``
-       compares 10 and 20 mV of supply tone at tt on two mismatch samples:
-       sample 1 agrees within 0.07 dB, sample 2 differs by 1.6 dB (pending).
-       The run from a state of +-0.4 V has not been made (pending).
+       compares 10 and 20 mV of supply tone at tt on two mismatch samples
+       (design note 21, open). ``make reset`` starts from -0.4 V and +0.4 V: within
+       0.34 dB of the reset for -0.4 V, 0.57 and 0.90 dB lower for +0.4 V
+       (design note 19, open).
    * - DR6
      - major
      - Halves that match exactly divide by round-off in the rejection row.
