@@ -61,11 +61,12 @@ reset:
 
 # OTA charge-step overshoot, for comparison with pm_deg, outside CI
 step:
-	signoff sim $(OUTSIDE) step --corner ss_cold,ff_hot --out build/step
+	signoff sim $(OUTSIDE) step --corner ss_cold,ff_hot --samples 0 --out build/step
 
 # each block's shortest bench at the crossings of the ranges, outside CI
+# --samples 0 keeps the mismatch rows of the outside configuration out of it
 crossings:
-	signoff sim $(OUTSIDE) startup stability clkgen ringdown --corner $(CROSSINGS) --out build/crossings
+	signoff sim $(OUTSIDE) startup stability clkgen ringdown --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # fixed-seed mismatch records, outside CI
 mismatch:
