@@ -4,8 +4,8 @@ sigzbp design notes
 
 Each note records a failure met while the circuit was designed, with its
 cause and its fix. Figures name the run that made them. Notes 1 to 11 come
-from the first circuit, notes 12 on from closing the corners and drawing the
-OTA.
+from the first circuit, notes 12 to 21 from closing the corners and drawing
+the OTA, notes 22 on from the real-number model.
 
 1. Damping lost with the usual phase assignment
 ===============================================
@@ -395,3 +395,31 @@ nearly proportional to the ripple in sample 1, but sample 2 still differs by
 divider). At 10 mV of ripple the leak is about 20 uV, near the level where the
 start-up residue of the two runs sets the fit's accuracy (design note 19). It
 stands in the open items.
+
+22. Model passband gain 0.8 dB high
+===================================
+
+The first runs of the SystemVerilog model read 12.79 dB at 50 kHz where the
+charge model of the netlist reads 12.00 dB, with the same capacitors and an
+ideal OTA. Its poles were right (ring-down 49.98 kHz, Q 6.42). The testbench
+changed the input in the same time step as the falling phase edge, and the
+model's phase-2 update ran after the change, so every phase 2 saw the input of
+the phase 1 that follows it. The testbench now moves the input 5 ns after each
+edge. The model then equals the charge model of the netlist within 1e-9 V on
+a random input, with an ideal OTA and with a 300 V/V OTA and 1.5 pF on each
+summing node, which ``tests/test_model.py`` checks.
+
+23. Summing-node capacitance 38 times the design figure
+=======================================================
+
+The model bench measures the OTA's input capacitance at 1.54 pF a side at tt
+(extracted OTA, 100 kHz, differential drive), against the 40 fF that the
+design script assumes. The input pair is 160 um wide and 2 um long, so its
+gate capacitance dominates. Because the summing nodes are held near virtual
+ground, the capacitance acts only through the OTA's finite gain. The design
+script predicts fo 50.017 kHz and Q 6.411 with 1.55 pF, against 50.019 kHz and
+6.411 with 40 fF, both at 70 dB, so the drawn ratios were left as they are.
+The settling time constant grows with it, which the model carries. The
+longest single-pole constant is OTA2's in phase 1, 85 ns at tt and 120 ns at
+ss_cold (model bench parameters). A phase of 0.99 us therefore leaves 8.2
+time constants at ss_cold, just above the 8 that the plan budgets.
