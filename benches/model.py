@@ -26,7 +26,7 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-BLOCK_VALUES = ("rest_ocm_v", "rest_vod_v", "gain_db", "gain_10p", "gain_20p", "input_f",
+BLOCK_VALUES = ("rest_ocm_v", "rest_vod_v", "slew_a", "gain_db", "gain_10p", "gain_20p", "input_f",
                 "cap_c1", "cap_c2", "cap_k2", "cap_k3", "cap_k46", "cap_k6", "cap_k5",
                 "swing_ocm_v", "swing_vod_v", "gain_swing_db")
 LOADS_F = (10e-12, 20e-12)   # output loads of model_blocks.sp
@@ -117,7 +117,7 @@ def parameters(blocks, wires, phase_s):
         K46=blocks["cap_k46"], K6=blocks["cap_k6"], K5=blocks["cap_k5"],
         CS1=wires["s1p"] + summing, CS2=wires["s2p"] + summing,
         CO1=wires["v1p"] + max(own, 0.0), CO2=wires["outp"] + max(own, 0.0), CADC=ADC_F,
-        GAIN=gain, SWING=swing, GM=gm, TSET=phase_s)
+        GAIN=gain, SWING=swing, GM=gm, ISLEW=blocks["slew_a"], TSET=phase_s)
     values.check()
     return values, own
 
@@ -194,6 +194,7 @@ def main():
     records.figure("ota_gain_db", blocks["gain_db"])
     records.figure("ota_gain_swing_db", blocks["gain_swing_db"])
     records.figure("ota_gm_us", values.GM * 1e6)
+    records.figure("ota_slew_ua", values.ISLEW * 1e6)
     records.figure("ota_input_ff", blocks["input_f"] * 1e15)
     records.figure("ota_output_ff", own * 1e15)
     records.figure("swing_v", values.SWING)

@@ -14,7 +14,6 @@ vpd  pd  0 0
 vhi  hi  0 {vdd}
 
 xref vdd 0 pd ib ibs vcm sigzbp_ref
-xibs ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xota vdd 0 pd ib gp gn op on vcm hi 0 0 hi sigzbp_ota
 
@@ -50,6 +49,21 @@ vip ap gp 0
 vin an gn 0
 
 * ==============================================================================
+* second OTA, input pair fully steered, outputs held at vcm
+* ==============================================================================
+
+* Half the difference of the output currents is the current that each side
+* can give when the pair saturates, which sets the slew rate.
+xslew vdd 0 pd ibs hp hn sp sn vcm hi 0 0 hi sigzbp_ota
+ecm cm 0 vcm 0 1
+vhp hp cm dc 0.25
+vhn hn cm dc -0.25
+vsp sp cm 0
+vsn sn cm 0
+bcs ms 0 v = v(xslew.vcmb)
+lcs xslew.ctrl ms 1e6
+
+* ==============================================================================
 * capacitors, one of each branch, top plate driven
 * ==============================================================================
 
@@ -75,7 +89,7 @@ xk5  t7 0 sigzbp_cap_k5
 
 .control
 set num_threads=1
-save op on gp gn vcm vip#branch vc1#branch vc2#branch vk2#branch vk3#branch vk46#branch vk6#branch vk5#branch
+save op on gp gn vcm vip#branch vsp#branch vsn#branch vc1#branch vc2#branch vk2#branch vk3#branch vk46#branch vk6#branch vk5#branch
 let w = 2*pi*100k
 
 * outputs at vcm
@@ -84,6 +98,8 @@ let ocm = (v(op) + v(on))/2 - v(vcm)
 let vod = v(op) - v(on)
 echo "rest_ocm_v = $&ocm"
 echo "rest_vod_v = $&vod"
+let islew = abs(i(vsp) - i(vsn))/2
+echo "slew_a = $&islew"
 ac lin 1 0.1 0.1
 let g = db(mag((v(op) - v(on))/(v(gp) - v(gn))))
 echo "gain_db = $&g"

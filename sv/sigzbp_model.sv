@@ -27,6 +27,7 @@ module sigzbp_model #(
     parameter real GAIN  = 0.0,   // DC gain at the output common mode, V/V
     parameter real SWING = 0.0,   // differential output where the tanh saturates, V
     parameter real GM    = 0.0,   // input transconductance of one side, S
+    parameter real ISLEW = 0.0,   // output current of one side with the pair steered, A
     parameter real TSET  = 0.0    // settling time within a phase, s
 ) (
     input  logic pd,
@@ -78,19 +79,32 @@ module sigzbp_model #(
         return out;
     endfunction
 
-    // Single-pole settling: tau = load / (feedback factor * gm).
-    function automatic real residue(input real feedback, input real summing, input real load);
-        real beta, tau;
+    // Output at the end of a phase, from its start toward its target. Each
+    // side gives ISLEW tanh(GM vid / 2 ISLEW), so with x = target - out
+    // dx/dt = -(x / tau) for small x and the output slews for large x, and
+    // sinh(x / knee) = sinh(x0 / knee) exp(-t / tau) holds throughout.
+    function automatic real settled(input real start, input real target, input real feedback,
+                                    input real summing, input real load);
+        real beta, tau, knee, step, left;
         beta = feedback / (feedback + summing);
         tau  = (load + feedback * summing / (feedback + summing)) / (beta * GM);
-        return $exp(-TSET / tau);
+        knee = 2.0 * ISLEW / (GM * beta);
+        step = (target - start) / knee;
+
+        // far into slewing sinh overflows, and asinh(exp(z) / 2) is z
+        if (step > 30.0 || step < -30.0) begin
+            left = (step > 0.0 ? step : -step) - TSET / tau;
+            if (left < 30.0) left = $asinh($exp(left) / 2.0);
+            return target - (step > 0.0 ? knee : -knee) * left;
+        end
+        return target - knee * $asinh($sinh(step) * $exp(-TSET / tau));
     endfunction
 
     // ------------------------------------------------------------------ checks
 
     initial begin
         if (C1 <= 0.0 || C2 <= 0.0 || K46 <= 0.0 || K5 <= 0.0 || GAIN <= 0.0 ||
-            SWING <= 0.0 || GM <= 0.0 || TSET <= 0.0)
+            SWING <= 0.0 || GM <= 0.0 || ISLEW <= 0.0 || TSET <= 0.0)
             $fatal(1, "sigzbp_model: parameters not given");
     end
 
@@ -111,13 +125,13 @@ module sigzbp_model #(
         total1  = C1 + K2 + CS1;
         before1 = total1 * s1 - C1 * v1 - K2 * vin_last;
         target1 = settle(total1, C1, before1 + K2 * vin);
-        v1      = target1 + (v1 - target1) * residue(C1, K2 + CS1, CO1 + K5);
+        v1      = settled(v1, target1, C1, K2 + CS1, CO1 + K5);
         s1      = (before1 + K2 * vin + C1 * v1) / total1;
 
         total2  = C2 + K3 + CS2;
         before2 = total2 * s2 - C2 * vout - K3 * vin_last;
         target2 = settle(total2, C2, before2 + K3 * vin);
-        vout    = target2 + (vout - target2) * residue(C2, K3 + CS2, CO2 + K6);
+        vout    = settled(vout, target2, C2, K3 + CS2, CO2 + K6);
         s2      = (before2 + K3 * vin + C2 * vout) / total2;
 
         held5    = v1;
@@ -135,13 +149,13 @@ module sigzbp_model #(
         total2  = C2 + K3 + K5 + CS2;
         before2 = (C2 + K3 + CS2) * s2 - C2 * vout - K3 * vin_last - K5 * held5;
         target2 = settle(total2, C2, before2 + K3 * vin);
-        vout    = target2 + (vout - target2) * residue(C2, K3 + K5 + CS2, CO2 + K46 + CADC);
+        vout    = settled(vout, target2, C2, K3 + K5 + CS2, CO2 + K46 + CADC);
         s2      = (before2 + K3 * vin + C2 * vout) / total2;
 
         total1  = C1 + K2 + K46 + K6 + CS1;
         before1 = (C1 + K2 + CS1) * s1 - C1 * v1 - K2 * vin_last - K6 * held6;
         target1 = settle(total1, C1, before1 + K2 * vin + K46 * vout);
-        v1      = target1 + (v1 - target1) * residue(C1, K2 + K46 + K6 + CS1, CO1);
+        v1      = settled(v1, target1, C1, K2 + K46 + K6 + CS1, CO1);
         s1      = (before1 + K2 * vin + K46 * vout + C1 * v1) / total1;
 
         vin_last = vin;

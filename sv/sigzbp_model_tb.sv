@@ -24,6 +24,7 @@ module sigzbp_model_tb #(
     parameter real GAIN  = 0.0,
     parameter real SWING = 0.0,
     parameter real GM    = 0.0,
+    parameter real ISLEW = 0.0,
     parameter real TSET  = 0.0
 );
 
@@ -36,7 +37,7 @@ module sigzbp_model_tb #(
     sigzbp_model #(
         .C1(C1), .C2(C2), .K2(K2), .K3(K3), .K46(K46), .K6(K6), .K5(K5),
         .CS1(CS1), .CS2(CS2), .CO1(CO1), .CO2(CO2), .CADC(CADC),
-        .GAIN(GAIN), .SWING(SWING), .GM(GM), .TSET(TSET)
+        .GAIN(GAIN), .SWING(SWING), .GM(GM), .ISLEW(ISLEW), .TSET(TSET)
     ) dut (
         .pd(pd), .p1(p1), .p2(p2), .vin(vin), .v1(v1), .vout(vout)
     );

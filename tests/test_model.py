@@ -21,7 +21,7 @@ VALUES = {"c1": 10.63e-12, "c2": 10.63e-12, "k2": 5.86e-12, "k3": 1.77e-12,
 def parameters(**changes):
     base = dict(C1=VALUES["c1"], C2=VALUES["c2"], K2=VALUES["k2"], K3=VALUES["k3"], K46=VALUES["k46"],
                 K6=VALUES["k6"], K5=VALUES["k5"], CS1=0.0, CS2=0.0, CO1=0.5e-12, CO2=0.5e-12, CADC=1e-12,
-                GAIN=1e7, SWING=1e4, GM=330e-6, TSET=1e-3)
+                GAIN=1e7, SWING=1e4, GM=330e-6, ISLEW=1.0, TSET=1e-3)
     base.update(changes)
     return model.Parameters(**base)
 
@@ -96,6 +96,22 @@ def test_short_settling_takes_damping_away(tmp_path):
     assert gains[2] > 1.05 * gains[0]
 
 
+def test_slewing_delays_large_steps_only(tmp_path):
+    periods = 600
+    time = np.arange(periods) / model.RATE_HZ
+    hd3, gains = {}, {}
+    for current in (1.0, 3e-6):
+        for amplitude in (0.002, 0.2):
+            phase2, phase1 = model.drive(lambda t: amplitude * np.sin(2 * np.pi * 50e3 * t), periods)
+            _, out = model.simulate(parameters(ISLEW=current, TSET=0.6e-6), phase2, phase1, tmp_path)
+            tones = measure.fft_tones(out[200:], model.RATE_HZ, 50e3)
+            gains[current, amplitude] = tones[0] / amplitude
+            hd3[current, amplitude] = tones[2] / tones[0]
+    assert gains[3e-6, 0.002] == pytest.approx(gains[1.0, 0.002], rel=1e-4)
+    assert abs(gains[3e-6, 0.2] / gains[1.0, 0.2] - 1) > 1e-3
+    assert hd3[3e-6, 0.2] > 100 * hd3[1.0, 0.2]
+
+
 def test_soft_limit_bounds_the_output_and_raises_hd3_with_amplitude(tmp_path):
     periods = 600
     time = np.arange(periods) / model.RATE_HZ
@@ -123,6 +139,8 @@ def test_missing_or_garbled_parameters_fail(tmp_path):
         model.Model(parameters(GAIN=0.0), tmp_path)
     with pytest.raises(model.ModelError):
         model.Model(parameters(C1=float("nan")), tmp_path)
+    with pytest.raises(model.ModelError):
+        model.Model(parameters(ISLEW=0.0), tmp_path)
     path = tmp_path / "parameters.txt"
     model.write_parameters(parameters(), path)
     assert model.read_parameters(path).GM == pytest.approx(330e-6)
@@ -149,7 +167,7 @@ def test_garbled_stimulus_fails(tmp_path):
 
 def blocks(gm=330e-6, own=0.4e-12, **changes):
     omega = 2 * math.pi * bench.PROBE_HZ
-    values = {"rest_ocm_v": 0.001, "rest_vod_v": 0.0, "gain_db": 74.0, "swing_ocm_v": 0.001,
+    values = {"rest_ocm_v": 0.001, "rest_vod_v": 0.0, "slew_a": 15e-6, "gain_db": 74.0, "swing_ocm_v": 0.001,
               "swing_vod_v": 0.4, "gain_swing_db": 72.0, "input_f": 1.5e-12,
               "gain_10p": gm / (omega * (10e-12 + own)), "gain_20p": gm / (omega * (20e-12 + own))}
     values.update({f"cap_{kind}": value for kind, value in VALUES.items()})
@@ -165,6 +183,7 @@ def test_bench_recovers_transconductance_and_output_capacitance():
     assert values.GM == pytest.approx(330e-6, rel=1e-9)
     assert own == pytest.approx(0.4e-12, rel=1e-6)
     assert values.CS1 == pytest.approx(1.56e-12)
+    assert values.ISLEW == pytest.approx(15e-6)
     assert values.CO2 == pytest.approx(0.595e-12)
     larger, _ = bench.parameters(blocks(gm=660e-6, own=0.4e-12), WIRES, 0.99e-6)
     assert larger.GM == pytest.approx(2 * values.GM, rel=1e-9)

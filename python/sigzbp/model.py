@@ -39,13 +39,14 @@ class Parameters:
     GAIN: float
     SWING: float
     GM: float
+    ISLEW: float
     TSET: float
 
     def check(self):
         for name, value in asdict(self).items():
             if not math.isfinite(value) or value < 0:
                 raise ModelError(f"model parameter {name} = {value} is not a finite positive value")
-        for name in ("C1", "C2", "K46", "K5", "GAIN", "SWING", "GM", "TSET"):
+        for name in ("C1", "C2", "K46", "K5", "GAIN", "SWING", "GM", "ISLEW", "TSET"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"model parameter {name} is zero")
 
