@@ -10,7 +10,7 @@ CORNER     ?= tt
 OUTSIDE    := signoff/outside/sigzbp_outside.toml
 CROSSINGS  := ss_cold_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv
 
-.PHONY: all deps layout channel caps check test signoff ripple reset step crossings mismatch clean
+.PHONY: all deps layout channel caps check test signoff ripple reset step crossings mismatch sweeps plots clean
 
 # whole channel at one corner
 all: channel
@@ -72,6 +72,30 @@ crossings:
 mismatch:
 	signoff sim $(OUTSIDE) supply --corner ss_cold --samples 16 --out build/mismatch/supply
 	signoff sim $(OUTSIDE) ringdown tone --corner tt --samples 8 --out build/mismatch/tt
+
+# long model sweeps and the transistors' tone, outside CI
+# ss_cold has the least HD3 margin and the lowest supply rejection
+sweeps: deps build/gds/sigzbp_ota.gds
+	signoff sim signoff/sigzbp.toml model tone --corner tt,ss_cold -j 2 --out build/sweeps
+	cd python && $(PYTHON) -m sigzbp.sweeps $(CURDIR)/build/sweeps/spec/model/tt/parameters.txt \
+	  $(CURDIR)/build/sweeps/tt --tone $(CURDIR)/build/sweeps/spec/values.csv
+	cd python && $(PYTHON) -m sigzbp.sweeps $(CURDIR)/build/sweeps/spec/model/ss_cold/parameters.txt \
+	  $(CURDIR)/build/sweeps/ss_cold --tone $(CURDIR)/build/sweeps/spec/values.csv
+
+# datasheet plots into doc/, from finished runs, outside CI
+MODEL_RUN       ?= build/sweeps
+SWEEPS_RUN      ?= build/sweeps
+SUPPLY_VALUES   ?= build/signoff/sigzbp/spec/values.csv
+MISMATCH_VALUES ?= build/mismatch/supply/spec/values.csv
+
+plots: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check -r doc/plots/requirements.txt
+	$(PYTHON) doc/plots/ringdown.py $(MODEL_RUN)
+	$(PYTHON) doc/plots/response.py $(SWEEPS_RUN)
+	$(PYTHON) doc/plots/spectrum.py $(SWEEPS_RUN)
+	$(PYTHON) doc/plots/hd3.py $(SWEEPS_RUN) --tone $(SWEEPS_RUN)/spec/values.csv
+	$(PYTHON) doc/plots/rejection.py $(SUPPLY_VALUES) $(if $(wildcard $(MISMATCH_VALUES)),--mismatch $(MISMATCH_VALUES))
 
 clean:
 	rm -rf build

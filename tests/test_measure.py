@@ -184,6 +184,12 @@ def test_fft_tones_of_a_coherent_record():
     assert (first, second, third) == pytest.approx((0.5, 0.005, 0.0005), rel=1e-9)
 
 
+def test_fft_tones_read_a_harmonic_on_nyquist_at_its_amplitude():
+    time = np.arange(100) * PERIOD
+    values = np.sin(2 * math.pi * 50e3 * time) + 0.001 * np.cos(2 * math.pi * 250e3 * time)
+    assert measure.fft_tones(values, RATE, 50e3, harmonics=5)[4] == pytest.approx(0.001, rel=1e-9)
+
+
 def test_fft_tones_refuse_a_record_of_broken_cycles():
     with pytest.raises(measure.MeasureError):
         measure.fft_tones(np.ones(203), RATE, 50e3)

@@ -250,6 +250,9 @@ def fft_tones(samples, rate, frequency, harmonics=3):
     if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
         raise MeasureError(f"record of {values.size} samples holds {cycles:.4f} cycles, not a whole number")
     spectrum = np.fft.rfft(values - values.mean()) * 2 / values.size
+    # Nyquist has no mirror bin, so it carries half the scale
+    if values.size % 2 == 0:
+        spectrum[-1] /= 2
     found = []
     for order in range(1, harmonics + 1):
         alias = (order * round(cycles)) % values.size
