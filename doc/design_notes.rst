@@ -423,3 +423,37 @@ The settling time constant grows with it, which the model carries. The
 longest single-pole constant is OTA2's in phase 1, 85 ns at tt and 120 ns at
 ss_cold (model bench parameters). A phase of 0.99 us therefore leaves 8.2
 time constants at ss_cold, just above the 8 that the plan budgets.
+
+24. FFT read a harmonic on Nyquist twice too large
+==================================================
+
+``measure.fft_tones`` scaled every bin by 2/N, but the Nyquist bin has no
+mirror, so a harmonic that lands there (the fifth of 50 kHz at 500 kHz) read
+twice its amplitude. The sweeps' own spectrum code found it on a record of
+known harmonics. The Nyquist bin now takes half the scale, which
+``tests/test_measure.py`` checks. No figure changed, because every bench
+reads three harmonics or fewer.
+
+25. Model HD3 far below the transistors
+=======================================
+
+On the tone bench's record the model read HD3 = -112.0 dBc at tt and ss_cold,
+against -80.4 and -73.5 dBc on the transistors (``make sweeps``), although
+its gain agreed within 0.03 dB. Its only nonlinearity was the OTA's tanh
+limit, fitted to a gain that falls by 1.5 dB at +-0.2 V. The settling was
+then given a saturating input pair, with the slew current from the block run
+(14.7, 10.4 and 21.7 uA a side at tt, ss_cold and ff_hot). This moved ss_cold
+to -96.1 dBc and left tt at -112.0 dBc.
+
+One tone run at each corner with the outputs and V1 saved shows where the
+rest is made (a copy of the tone bench that is not part of the project, on
+the circuits of commit 155e331, same fit). At tt the outputs just before smp falls read -99.0 dBc, so the
+bench's ADC sampling gate makes most of the tone bench's -80.4 dBc. At
+ss_cold the outputs read -73.4 dBc and V1 -69.6 dBc, so the distortion is
+made in the filter. The model leaves out the transmission gates' resistance,
+which is highest at ss_cold, but no run has shown that it is the cause. In a
+model run outside the bench with the ss_cold transconductance and slew
+current both scaled by 0.7, the model reads Q = 6.49 and HD3 = -73.6 dBc, as
+the transistors do, but its gain rises to 12.13 dB against 12.00 dB, so
+slower settling alone does not explain the transistors. The model's HD3 and
+IM3 records are lower bounds, and the case stands in the open items.

@@ -1,0 +1,777 @@
+===========================================================
+sigzbp: 50 kHz switched-capacitor band-pass front end
+===========================================================
+
+1. Description
+==============
+
+sigzbp is a fully differential switched-capacitor band-pass filter for the
+bioimpedance channel of a wearable chip on SKY130 (sky130A). It selects the
+50 kHz excitation carrier with 12 dB of gain and a Q of 6, sampled at
+500 kHz, and drives a 1 pF sampling ADC. It runs from the 1.62 to 1.98 V
+supply of the chip's digital core, so supply rejection sets the design. Every
+supply path is kept common-mode: the clock drivers, the bias and vcm act on
+both halves alike, every branch is switched bottom plate first with delayed
+phases, vcm is built from the reference current instead of a supply divider,
+and power-down holds every capacitor plate at vss.
+
+The filter is the high-Q biquad of Johns and Martin (Analog Integrated Circuit
+Design, chapter "Switched-Capacitor Circuits", section on biquads) with
+k1 = 0, designed by a prewarped bilinear transform with fo/fs = 1/10. Both
+integrators take charge in phase 1, and every switched branch samples in
+phase 2. The capacitor ratios are computed from the netlist's own branches and
+corrected for the OTA's finite gain, so fo, Q and gain land untrimmed.
+
+Every figure below names the run that made it and says whether it comes from
+the transistors or from the real-number model. In every transistor run the
+two OTAs are the netlist extracted from the drawn layout, while the
+reference, the clock generator and the biquad's switches and capacitors are
+schematics with junction areas and estimated wire loads. The sign-off's own
+table calls such a run "on the schematic" for that reason.
+
+2. Features
+===========
+
+- Centre frequency 49.88 to 50.04 kHz and ring-down Q 6.42 to 6.49 over
+  process, 1.62 to 1.98 V and -20 to 85 C, untrimmed
+- Passband gain 11.99 to 12.02 dB at 50 kHz
+- Supply rejection of 63.3 dB or more for a 20 mV, 50 kHz supply tone, worst
+  over corners and 16 mismatch samples
+- HD3 of -73.5 dBc or better at 200 mVpp differential input
+- 221 uA at 1.8 V and 27 C, 5.5 nA in power-down
+- Input-referred noise of 68.7 uVrms or less over 40 to 60 kHz (estimate)
+- Drawn OTA with its common-mode feedback, 19349 um2
+- Real-number SystemVerilog model (``sv/sigzbp_model.sv``) whose centre
+  frequency agrees with the transistors within 0.3% at every corner
+
+3. Block diagram and ports
+==========================
+
+The channel is built from five subcircuits, one a file under ``spice/``.
+
+::
+
+          vdd 1.62-1.98 V (shared with the digital core)
+                          |
+    pd ----+---> sigzbp_ref ---- ib1, ib2, vcm ------------------------+
+           |                                                           |
+    clk ---+---> sigzbp_clkgen -- p1 p1d p2 p2d and complements -------+----> smp
+                                                                       |
+    inp/inn --+-- k2 (unswitched) --> OTA1 + SC CMFB --[k5]--> OTA2 + SC CMFB --> outp/outn
+              |                        ^                      ^                 |
+              +-- k3 (unswitched) -----|----------------------+                 |
+                                       +--- [k4 + k6], [k6 delayed] ------------+
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - View in the runs below
+   * - sigzbp_ref
+     - beta-multiplier reference with start-up and power-down, vcm from the
+       reference current
+     - schematic
+   * - sigzbp_ota
+     - folded-cascode OTA with switched-capacitor CMFB, common-centroid input
+       pair
+     - extracted layout (capacitance)
+   * - sigzbp_clkgen
+     - non-overlapping two-phase generator with delayed phases and smp
+     - schematic
+   * - sigzbp_biquad
+     - transmission gates, cap_mim_m3_1 array, reset gates, two OTAs
+     - schematic
+   * - sigzbp
+     - reference, clock generator and biquad
+     - schematic
+
+The top cell ``sigzbp`` has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V, shared with the digital core
+   * - vss
+     - supply
+     - ground, the only substrate tie
+   * - inp, inn
+     - input
+     - carrier from the sensing electrodes, capacitively coupled
+   * - outp, outn
+     - output
+     - filtered carrier, valid at the end of phase 1, for 1 pF on each side
+   * - clk
+     - input
+     - 500 kHz, 50% duty, CMOS levels, phase 1 follows clk high
+   * - smp
+     - output
+     - ADC sampling clock, high in phase 1
+   * - pd
+     - input
+     - power-down, active high
+
+4. Operation
+============
+
+4.1 Clock and sampling
+----------------------
+
+clk runs at 500 kHz with a 50% duty cycle. The clock generator makes two
+non-overlapping phases and a copy of each that is delayed by a few
+nanoseconds. The early copy opens the summing-node switches and the delayed
+copy the output-side switches, so the charge that the switches inject does
+not depend on the signal. Both integrators take charge in phase 1, which
+follows clk high.
+
+The output is valid at the end of phase 1. smp is high in phase 1, and the
+ADC must sample ``outp - outn`` on the falling edge of smp. That edge leads
+the rise of phase 2 by 10.3 ns or more at the crossings of the ranges
+(section 5.6). Each output may carry a 1 pF sampling capacitor, which the
+benches connect through a transmission gate while smp is high.
+
+4.2 Power-down and start
+------------------------
+
+While pd is high the reference and both OTAs are off, vcm is pulled to vss,
+and the reset gates hold both plates of every integrating capacitor at vcm,
+so at vss. The channel therefore leaves power-down with no differential
+charge to ring out. After pd falls the reference starts, the CMFB brings
+both integrators to vcm, and the benches read the output from 10 us after the
+release. The reference current after a slow supply ramp and after pd is
+released is 7.43 to 14.6 uA (section 5.2).
+
+4.3 Electrode interface
+-----------------------
+
+inp and inn reach only the unswitched k2 and k3 capacitors (7.6 pF a side in
+all), so the input is capacitive, draws no DC current and blocks the
+electrodes' DC offset (the filter has zero gain at DC). The benches drive it
+through 1 kOhm a side, and the channel bench adds a 50 mV electrode offset.
+The input is not sampled by a switch, but the filter is a sampled system, so
+a tone near 450 kHz (the clock rate less the carrier) aliases onto the carrier
+with nearly the passband gain (section 7). The electrode network or an RC
+ahead of the channel must attenuate such interference.
+
+5. Electrical characteristics
+=============================
+
+5.1 Conditions
+--------------
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow process, high
+R and C) and ff_hot (1.98 V, 85 C, fast process, low R and C). The figures of
+sections 5.2 and 5.3 come from ``signoff run signoff/sigzbp.toml``, run by
+``.ci/run`` on a clean clone of commit 155e331, unless a row names another
+run. Supply rejection takes four fixed-seed mismatch samples at each corner,
+and the table gives the worst.
+
+5.2 Specification
+-----------------
+
+Every row of the specification is listed below at every corner with its
+limit. Every binding row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Carrier gain, sensor model to ADC load
+     - 11.5 to 12.5
+     - 11.98
+     - 11.97
+     - 12.02
+     - dB
+   * - Centre frequency, ring-down fit
+     - 48.5 to 51.5
+     - 50.03
+     - 49.88
+     - 50.04
+     - kHz
+   * - Q, ring-down fit
+     - 5 to 7
+     - 6.42
+     - 6.49
+     - 6.43
+     -
+   * - Passband gain at 50 kHz
+     - 11.5 to 12.5
+     - 11.99
+     - 12.00
+     - 12.02
+     - dB
+   * - HD3 at 200 mVpp differential
+     - at most -55
+     - -80.4
+     - -73.5
+     - -87.5
+     - dBc
+   * - Supply rejection, 20 mV at 50 kHz, worst of 4 samples
+     - at least 40 (stretch 55)
+     - 64.6
+     - 63.3
+     - 64.6
+     - dB
+   * - Input-referred noise, 40 to 60 kHz, estimate
+     - at most 80 (stretch 50)
+     - 61.5
+     - 55.7
+     - 68.7
+     - uVrms
+   * - Supply current, clocks running
+     - at most 250 at tt
+     - 221
+     - 156
+     - 324
+     - uA
+   * - OTA differential phase margin, worst configuration
+     - at least 60
+     - 80.0
+     - 82.3
+     - 77.9
+     - deg
+   * - OTA common-mode phase margin, worst configuration
+     - at least 45
+     - 90.8
+     - 87.6
+     - 91.4
+     - deg
+   * - Reference current after ramp and after pd
+     - at least 5
+     - 10.2
+     - 7.43
+     - 14.6
+     - uA
+   * - Model centre frequency against transistors
+     - at most 1
+     - 0.008
+     - 0.290
+     - 0.018
+     - %
+
+The supply current at ss_cold and ff_hot comes from ``signoff sim
+signoff/sigzbp.toml current --corner tt,ss_cold,ff_hot``, on the circuits of
+commit 155e331 (section 5.4), because the row binds at tt alone. The model
+row is that of ``signoff sim signoff/sigzbp.toml model`` at the three corners
+on commit 45425bb, the model that this datasheet describes. The noise figure
+is an estimate from the OTAs' .noise and the folded kT/C of every switched
+capacitor, because ngspice has no periodic noise analysis and its devices are
+silent in a transient. The noise stretch aim of 50 uVrms is missed at every
+corner.
+
+5.3 Rows of the project
+-----------------------
+
+The project adds the rows below, each with its own reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Reference current, ceiling
+     - at most 20
+     - 10.2
+     - 7.43
+     - 14.6
+     - uA
+   * - OTA DC gain at vcm +-0.2 V of output, drawn OTA alone
+     - at least 66
+     - 72.9
+     - 71.1
+     - 68.2
+     - dB
+   * - OTA DC gain at vcm, model's block run
+     - at least 66
+     - 74.5
+     - 72.2
+     - 75.6
+     - dB
+
+The OTA's own row is judged by ``signoff run signoff/sigzbp_ota.toml``, which
+also requires zero DRC errors in KLayout and Magic and an LVS match in
+netgen. The model's gain row catches a bias slip that costs the OTA its gain
+while the channel's rows still hold (section 8).
+
+5.4 Supply current
+------------------
+
+The supply current of the whole channel at each corner is given below, from
+``signoff sim signoff/sigzbp.toml current --corner tt,ss_cold,ff_hot`` on the
+circuits of commit 155e331. The current bench runs the clocks, then raises pd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clocks running
+     - Power-down
+   * - tt
+     - 221 uA
+     - 5.5 nA
+   * - ss_cold
+     - 156 uA
+     - 0.40 nA
+   * - ff_hot
+     - 324 uA
+     - 964 nA
+
+Power-down current is leakage. At ff_hot it is 0.96 uA, almost all of it in
+the wide low-threshold devices of the OTAs and the reference.
+
+5.5 Mismatch
+------------
+
+``make mismatch`` ran 16 fixed-seed samples of the supply bench at ss_cold and
+8 samples of the ringdown and tone benches at tt, on the circuits of commit
+6a621e9, which the later commits leave unchanged. Every sample meets every
+row. The table below gives the spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Samples
+     - Lowest
+     - Mean
+     - Spread (1 sigma)
+     - Highest
+   * - Supply rejection at ss_cold (dB)
+     - 16
+     - 63.25
+     - 67.10
+     - 2.97
+     - 74.70
+   * - fo at tt (kHz)
+     - 8
+     - 49.98
+     - 50.05
+     - 0.040
+     - 50.11
+   * - Q at tt
+     - 8
+     - 6.411
+     - 6.423
+     - 0.006
+     - 6.430
+   * - Passband gain at tt (dB)
+     - 8
+     - 11.97
+     - 11.98
+     - 0.009
+     - 12.00
+   * - HD3 at tt (dBc)
+     - 8
+     - -82.26
+     - -80.51
+     - 0.81
+     - -79.67
+
+The units of one capacitor branch share a single mismatch draw in the
+capacitor file, so the record covers the transistors and each branch's ratio
+as a whole, not the spread between units.
+
+5.6 Crossings of the ranges
+---------------------------
+
+``make crossings`` ran the startup, stability, clkgen and ringdown benches at
+the crossings that the ranges allow, on the circuits of commit 6a621e9. The
+table below gives the worst figure of each bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Reference (uA)
+     - vcm (V)
+     - Smallest gap (ns)
+     - smp lead (ns)
+     - pm (deg)
+     - cm pm (deg)
+     - fo (kHz)
+     - Q
+   * - ss, -20 C, 1.62 V, low R and C
+     - 11.40
+     - 0.842
+     - 8.16
+     - 13.0
+     - 80.6
+     - 87.9
+     - 50.02
+     - 6.42
+   * - ff, 85 C, 1.62 V, low R and C
+     - 14.52
+     - 0.868
+     - 6.31
+     - 10.3
+     - 78.0
+     - 91.7
+     - 49.91
+     - 6.34
+   * - ff, 85 C, 1.62 V, high R and C
+     - 9.61
+     - 0.791
+     - 7.70
+     - 12.6
+     - 79.4
+     - 90.1
+     - 50.00
+     - 6.42
+   * - ss, -20 C, 1.98 V, high R and C
+     - 7.46
+     - 0.785
+     - 6.35
+     - 10.3
+     - 81.8
+     - 89.8
+     - 49.98
+     - 6.44
+
+At ff, 85 C and 1.62 V with low R and C the drawn OTA's gain at +-0.2 V of
+output falls to 41.1 dB against its 66 dB row, because the PMOS cascode runs
+out of headroom at the high swing. The channel's tone gain there is 11.69 dB
+and HD3 is -63.5 dBc (ota_gain and tone benches at that crossing, run once).
+This case stands in the open items.
+
+5.7 Model agreement
+-------------------
+
+The model bench simulates the OTA alone for its DC gain, transconductance,
+slew current and input and output capacitance, measures every capacitor of
+the biquad at the corner, runs a transistor ring-down, and runs the model's
+ring-down on the same clock edges. The figures below come from ``signoff sim
+signoff/sigzbp.toml model`` at the three corners on commit 45425bb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - fo, transistors (kHz)
+     - 50.033
+     - 49.877
+     - 50.038
+   * - fo, model (kHz)
+     - 50.029
+     - 50.022
+     - 50.029
+   * - fo error (%)
+     - 0.008
+     - 0.290
+     - 0.018
+   * - Q, transistors
+     - 6.424
+     - 6.485
+     - 6.425
+   * - Q, model
+     - 6.423
+     - 6.425
+     - 6.425
+   * - OTA DC gain at vcm (dB)
+     - 74.5
+     - 72.2
+     - 75.6
+   * - OTA DC gain at vcm +-0.2 V (dB)
+     - 72.9
+     - 71.1
+     - 68.2
+   * - OTA transconductance, one side (uS)
+     - 331.5
+     - 263.4
+     - 421.3
+   * - OTA slew current, one side (uA)
+     - 14.7
+     - 10.4
+     - 21.7
+   * - OTA input capacitance, one side (fF)
+     - 1540
+     - 1550
+     - 1537
+   * - OTA output capacitance, one side (fF)
+     - 382
+     - 418
+     - 354
+
+At ss_cold the transistors ring 0.29% lower than the model. The model's
+single-pole settling leaves out the transmission gates' resistance, which is
+highest at ss_cold.
+
+5.8 Area
+--------
+
+The OTA with its CMFB is drawn and measures 101.8 x 190.1 um (19349 um2,
+bounding box, sign-off run of commit 155e331). The rest of the channel is not
+drawn yet. Its area is estimated at 0.13 mm2 from the parts below, with 30%
+added for wiring and guard rings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Basis
+     - Area (um2)
+   * - Two OTAs
+     - drawn layout
+     - 38 700
+   * - Capacitor array
+     - 881 units of 7 x 7 um at a 7.84 um pitch (capm spacing 0.84 um)
+     - 54 100
+   * - vcm and reference capacitors
+     - drawn sizes of the schematic
+     - 1 900
+   * - Switches, reference, clock generator
+     - device areas of the schematics, four times for spacing and wells
+     - 6 000
+   * - Wiring and guard rings
+     - 30% of the above
+     - 30 200
+   * - Channel
+     -
+     - about 131 000
+
+6. Typical characteristics
+==========================
+
+Each plot is made by a script under ``doc/plots/`` (``make plots``) from the
+run named in its title. ``make sweeps`` ran on commit 1fd2fcd, the sign-off
+run is that of commit 155e331 (section 5.1), and ``make mismatch`` ran on the
+circuits of commit 6a621e9.
+
+The ring-down below shows the transistors' ADC samples at tt with the model's
+output on the same clock edges (model bench of ``make sweeps``).
+
+.. image:: sigzbp_ringdown.png
+
+The frequency response of the model at tt and ss_cold (``make sweeps``) is
+shown below.
+
+.. image:: sigzbp_response.png
+
+The long spectrum of the 200 mVpp tone, 8000 samples of the model at tt
+(``make sweeps``), is shown below.
+
+.. image:: sigzbp_spectrum.png
+
+HD3 against input amplitude from the model (``make sweeps``) is shown below
+with the transistors' tone-bench figures at 200 mVpp. The model reads HD3
+far below the transistors (section 7).
+
+.. image:: sigzbp_hd3.png
+
+Supply rejection over corners and mismatch samples (transistors) is shown
+below, from the sign-off run's four samples a corner and ``make mismatch``'s
+16 samples at ss_cold.
+
+.. image:: sigzbp_rejection.png
+
+The drawn OTA (``make layout``) is shown below.
+
+.. image:: sigzbp_ota_layout.png
+
+7. Model records
+================
+
+The model (``sv/sigzbp_model.sv``) updates each integrator once a phase by
+charge conservation on its summing node, with the OTA's finite gain and a
+tanh output limit fitted to its gain at vcm and at +-0.2 V, the summing-node
+and output capacitance, and settling within the phase through an input pair
+that saturates at the slew current. ``make sweeps`` runs the model bench and
+the transistors' tone bench at tt and at ss_cold, the corner with the least
+HD3 margin and the lowest supply rejection, and then the records below.
+
+The records of ``make sweeps`` on commit 1fd2fcd are given below. All of
+them come from the model. The 5th harmonic of 50 kHz folds onto Nyquist,
+where the samples hold only its part in phase with the clock, so HD5 is a
+lower bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - tt
+     - ss_cold
+     - Unit
+   * - Gain at 50 kHz, 20 mVpp
+     - 12.02
+     - 12.02
+     - dB
+   * - Phase at 50 kHz
+     - -163.6
+     - -163.7
+     - deg
+   * - Gain at 1, 10, 100 and 249.9 kHz
+     - -38.6, -18.2, -6.5, -11.5
+     - -38.6, -18.2, -6.5, -11.5
+     - dB
+   * - -3 dB band, interpolated on the 61-point grid
+     - 46.4 to 53.9
+     - 46.3 to 53.9
+     - kHz
+   * - HD3 at 20 and at 400 mVpp
+     - -152.5, -93.6
+     - -135.5, -77.9
+     - dBc
+   * - Long spectrum, 200 mVpp, 8000 samples: HD3
+     - -111.3
+     - -94.1
+     - dBc
+   * - Long spectrum: HD5 (lower bound)
+     - -133.7
+     - -122.6
+     - dBc
+   * - Long spectrum: THD
+     - -111.2
+     - -94.1
+     - dBc
+   * - Long spectrum: SFDR
+     - 111.3
+     - 94.1
+     - dB
+   * - IM3 of 45 and 55 kHz, 100 mVpp each, at 35 kHz
+     - -107.2
+     - -101.1
+     - dBc
+   * - IM3 at 65 kHz
+     - -103.4
+     - -94.9
+     - dBc
+   * - 450 kHz tone onto 50 kHz, against the passband gain
+     - -0.26
+     - -0.26
+     - dB
+
+Where the model and the transistors can be compared on a short record, the
+200 mVpp tone of the tone bench, the model's passband gain is within 0.03 dB
+of the transistors, but its HD3 is far lower. The table below compares
+them on that record (``make sweeps``, tone bench of the transistors and its
+copy in the model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, model
+     - tt, transistors
+     - ss_cold, model
+     - ss_cold, transistors
+   * - Passband gain (dB)
+     - 12.015
+     - 11.988
+     - 12.020
+     - 11.995
+   * - HD3 at the ADC capacitor (dBc)
+     - -112.0
+     - -80.4
+     - -96.1
+     - -73.5
+   * - HD3 at outp - outn before smp falls (dBc)
+     -
+     - -99.0
+     -
+     - -73.4
+   * - HD3 of V1 before smp falls (dBc)
+     -
+     - -94.4
+     -
+     - -69.6
+
+The last two rows come from one tone run at each corner with the outputs and
+V1 saved as well (a copy of the tone bench that is not part of the project,
+on the circuits of commit 155e331, same fit). At tt most of the
+tone bench's HD3 is made by the bench's ADC sampling gate, which the model
+does not carry. At ss_cold the distortion is already on V1, so it is made in
+the filter, and the model misses it by about 23 dB. The model leaves out the
+transmission gates' resistance, which is highest at ss_cold, but no run has
+shown that this is the cause. The model's HD3 and IM3 records are therefore
+lower bounds on the distortion and not predictions of it, and this stands in
+the open items.
+
+8. Verification
+===============
+
+CI runs ``make test`` from ``.ci/run``: the design, measurement and model
+tests, then ``signoff run`` on ``signoff/sigzbp.toml`` and
+``signoff/sigzbp_ota.toml``. Three faults are planted in copies of the
+project, and each must fail its check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - k2_into_output_integrator
+     - the k2 branch wired into integrator 2
+     - function_tt
+   * - cascode_diode_short
+     - the OTA's NMOS cascode bias diode drawn and netlisted at l = 2
+       instead of 11, so both views agree and LVS passes
+     - model_ota_gain (55 to 56 dB)
+   * - pair_drain_crossed
+     - one half of the input pair drained into the other fold node in the
+       layout
+     - LVS
+
+9. What is not covered
+======================
+
+- Noise is an estimate from .noise and folded kT/C, not a measurement.
+- Only the OTA is drawn and extracted. The reference, the clock generator,
+  the switches and the capacitor array are schematics, and the channel's area
+  is an estimate.
+- The channel has no synthesised logic, so there is no logic bench or
+  place-and-route flow.
+- The supply tone is applied at 50 kHz alone. Other ripple frequencies, and
+  the 450 kHz alias, are not run on transistors.
+- Parasitics are extracted as capacitance only, and the capacitor units of a
+  branch share one mismatch draw.
+- Antennas, ESD and voltages across devices are not checked.
+
+10. Open items
+==============
+
+The items below stand in ``signoff/pending``, which CI prints. None of them
+is a row of the specification, so the sign-off of ``signoff/sigzbp.toml``
+does not wait for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State
+   * - model_hd3
+     - The model reads HD3 23 dB below the transistors at ss_cold, where the
+       distortion is made in the filter (section 7).
+   * - cpu_budget
+     - A whole-channel transient costs about 1.6 s of CPU a clock period
+       against the 1.0 s that the plan budgets.
+   * - crossing_ota_gain
+     - The drawn OTA's gain at swing is 41.1 dB at ff, 85 C and 1.62 V with
+       low R and C (section 5.6). No attempt at a fix has been made.
+   * - supply_fit_ring
+     - At ss_cold the supply bench's fit can place the free ring off the
+       filter's own ring and read the leak 1.2 to 1.6 dB high, so the
+       rejection figure errs low only.
+   * - reset_runs
+     - A start from +0.4 V on V1 reads up to 0.90 dB below the reset, and 10
+       against 20 mV of ripple differ by up to 1.02 dB, against 0.5 and 0.2 dB
+       that the plan's review asks. Both errors lower the figure, which stays
+       above 63.9 dB.

@@ -19,7 +19,7 @@ The filter is the high-Q biquad of Johns and Martin (Analog Integrated Circuit D
 
 ## 1 Results
 
-The table below gives each row of the specification as the sign-off measured it, with the worst value at each of the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow, high R and C) and ff_hot (1.98 V, 85 C, fast, low R and C). The figures come from `signoff run signoff/sigzbp.toml` on the tree of commit 6a621e9, made on 2026-12-24. In every run the OTAs are the netlist extracted from the drawn layout, while the reference, the clock generator and the biquad's switches and capacitors are still schematics. The sign-off's own table calls such a run "on the schematic" for that reason.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with the run that made it, the mismatch and crossing records, the model's long records and the plots. The table below gives each row of the specification as the sign-off measured it, with the worst value at each of the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow, high R and C) and ff_hot (1.98 V, 85 C, fast, low R and C). The figures come from `signoff run signoff/sigzbp.toml`, run by `.ci/run` on a clean clone of commit 155e331 on 2026-12-24, except the model row, which comes from `signoff sim signoff/sigzbp.toml model` at the three corners on commit 45425bb. In every run the OTAs are the netlist extracted from the drawn layout, while the reference, the clock generator and the biquad's switches and capacitors are still schematics. The sign-off's own table calls such a run "on the schematic" for that reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst |
 |---|---|---|---|---|---|
@@ -34,11 +34,11 @@ The table below gives each row of the specification as the sign-off measured it,
 | OTA differential phase margin, worst configuration | at least 60 deg | 80.0 | 82.3 | 77.9 | 77.9 deg |
 | OTA common-mode phase margin, worst configuration | at least 45 deg | 90.8 | 87.6 | 91.4 | 87.6 deg |
 | Reference current after ramp and after pd | at least 5 uA | 10.2 | 7.43 | 14.6 | 7.43 uA |
-| Model against transistors, centre frequency | at most 1% | | | | not built (pending) |
+| Model against transistors, centre frequency | at most 1% | 0.008 | 0.290 | 0.018 | 0.290% |
 
-The project adds two rows of its own. The reference current must stay at or below 20 uA (14.6 uA at ff_hot), and the drawn OTA's differential gain with its outputs at vcm +-0.2 V must be at least 66 dB in its own configuration (72.9, 71.1 and 68.2 dB at tt, ss_cold and ff_hot, extracted layout, `signoff run signoff/sigzbp_ota.toml`, which ends SIGNOFF PASS with DRC, LVS and its layout fault).
+The project adds three rows of its own. The reference current must stay at or below 20 uA (14.6 uA at ff_hot), the OTA's DC gain that the model takes from its block run must be at least 66 dB (74.5, 72.2 and 75.6 dB), and the drawn OTA's differential gain with its outputs at vcm +-0.2 V must be at least 66 dB in its own configuration (72.9, 71.1 and 68.2 dB at tt, ss_cold and ff_hot, extracted layout, `signoff run signoff/sigzbp_ota.toml`, which ends SIGNOFF PASS with DRC, LVS and its layout fault).
 
-The stretch rows are printed and gate nothing. Supply rejection reaches 63.3 dB against the stretch aim of 55 dB, and noise 68.7 uVrms against 50 uVrms. The supply current in power-down is 5.5 nA at tt. Noise is an estimate from the OTAs' .noise and the folded kT/C of each switched capacitor, as the specification asks, and not a transient measurement.
+The stretch rows are printed and gate nothing. Supply rejection reaches 63.3 dB against the stretch aim of 55 dB, and noise 68.7 uVrms against 50 uVrms. The supply current in power-down is 5.5 nA at tt, 0.40 nA at ss_cold and 0.96 uA at ff_hot (`signoff sim signoff/sigzbp.toml current` at the three corners). Noise is an estimate from the OTAs' .noise and the folded kT/C of each switched capacitor, as the specification asks, and not a transient measurement.
 
 Outside CI, 16 mismatch samples of the supply bench at ss_cold read 63.3 to 74.7 dB (mean 67.1 dB), and the crossings of the ranges are recorded in doc/design_notes.rst. At fast process, 85 C and 1.62 V the OTA's gain at swing falls to 41 dB, and the channel's passband gain there is 11.69 dB. This stands in `signoff/pending`.
 
@@ -71,7 +71,7 @@ make test
 
 The project needs `signoff`, the sign-off command installed on the design machine, with ngspice and the sky130A kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make caps` reruns the design script and rewrites `spice/sigzbp_caps.spice`.
 
-Runs that CI does not make are make targets, each writing under build/: `make mismatch` (16 supply samples at ss_cold, 8 ringdown and tone samples at tt), `make crossings` (each block's shortest bench at the crossings of the ranges), `make step` (OTA charge-step overshoot), `make reset` (start from a V1 state of +-0.4 V) and `make ripple` (10 against 20 mV of supply tone). Their results are recorded in doc/design_notes.rst.
+Runs that CI does not make are make targets, each writing under build/: `make sweeps` (the model's frequency response, HD3 against amplitude, long spectrum, two-tone and alias records at tt and ss_cold), `make mismatch` (16 supply samples at ss_cold, 8 ringdown and tone samples at tt), `make crossings` (each block's shortest bench at the crossings of the ranges), `make step` (OTA charge-step overshoot), `make reset` (start from a V1 state of +-0.4 V) and `make ripple` (10 against 20 mV of supply tone). `make plots` draws the datasheet's plots from finished runs and installs matplotlib if it is missing. The model needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs. The results are recorded in the datasheet and in doc/design_notes.rst.
 
 ## 4 Files
 
@@ -80,7 +80,8 @@ Runs that CI does not make are make targets, each writing under build/: `make mi
 | spice/ | one hand-written subcircuit a block, and the capacitors written by the design script |
 | layout/ | klayout.db script of the OTA's layout, and the script that draws its picture |
 | benches/ | ngspice decks, one a figure group, with their post scripts |
-| python/sigzbp/ | design script, charge model of the netlist, measurement code, noise estimate |
-| tests/ | tests of the design script and the measurement code, and the planted faults |
+| python/sigzbp/ | design script, charge model of the netlist, measurement code, noise estimate, model runner and sweeps |
+| sv/ | real-number SystemVerilog model of the channel and its testbench |
+| tests/ | tests of the design script, the measurement code and the model, and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the open items; signoff/outside/ holds the configuration of the runs outside CI |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet, design review, design notes, plots and the scripts that draw them |
