@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -74,21 +73,6 @@ def ngspice(deck, folder, header, netlist):
         if re.match(r"(?i)\s*(error|fatal)\b", line) or "simulation(s) aborted" in line:
             raise BenchError(f"ngspice {name}.sp: {line.strip()}")
     return text
-
-
-def printed(text, names, source):
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name} = (\S+)\s*$", text, flags=re.M)
-        if len(found) != 1:
-            raise BenchError(f"{source} printed {name} {len(found)} times")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise BenchError(f"{source} printed {name} = {found[0]}") from None
-        if not math.isfinite(values[name]):
-            raise BenchError(f"{source} printed {name} = {found[0]}")
-    return values
 
 
 # ------------------------------------------------------------------ parameters
@@ -176,7 +160,7 @@ def main():
     vdd = float(records.environment("SIGNOFF_VDD"))
 
     text = ngspice(BENCHES / "model_blocks.sp", folder, header, netlist)
-    blocks = printed(text, BLOCK_VALUES, "model_blocks.sp")
+    blocks = records.printed(text, BLOCK_VALUES, "model_blocks.sp")
 
     ngspice(BENCHES / "ringdown.sp", folder, header, netlist)
     edges, phase_s, transistors = transistor_ring(folder, vdd)

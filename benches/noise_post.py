@@ -3,7 +3,6 @@
 # noise_post.py          input-referred noise estimate, 40 to 60 kHz
 # ==============================================================================
 
-import re
 import sys
 from pathlib import Path
 
@@ -12,22 +11,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from sigzbp import design, measure, noise, records  # noqa: E402
 
 
-def printed(text, name):
-    found = re.findall(rf"(?m)^{name} = (\S+)$", text)
-    if len(found) != 1:
-        raise measure.MeasureError(f"the noise deck printed {name} {len(found)} times, not once")
-    return float(found[0]) * 1e-6
-
-
 def main():
     log = records.folder() / "run.log"
     if not log.is_file():
         raise measure.MeasureError(f"no deck log {log}")
     text = log.read_text()
+    found = records.printed(text, ("ota_out2_uvrms", "ota_out3_uvrms", "ota_out4_uvrms"), "the noise deck")
     variances = {
-        "ota1": printed(text, "ota_out2_uvrms") ** 2,
-        "ota2_phase1": printed(text, "ota_out3_uvrms") ** 2,
-        "ota2_phase2": printed(text, "ota_out4_uvrms") ** 2,
+        "ota1": (found["ota_out2_uvrms"] * 1e-6) ** 2,
+        "ota2_phase1": (found["ota_out3_uvrms"] * 1e-6) ** 2,
+        "ota2_phase2": (found["ota_out4_uvrms"] * 1e-6) ** 2,
     }
     temperature = float(records.environment("SIGNOFF_TEMP"))
     scale = design.AREA_BY_CORNER[records.environment("SIGNOFF_CAP")] / design.AREA_F_PER_UM2

@@ -195,6 +195,24 @@ def test_fft_tones_refuse_a_record_of_broken_cycles():
         measure.fft_tones(np.ones(203), RATE, 50e3)
 
 
+def test_amplitudes_scale_dc_nyquist_and_inner_bins_alike():
+    time = np.arange(100) * PERIOD
+    values = 0.25 + 0.5 * np.cos(2 * math.pi * 50e3 * time + 0.3) + 0.02 * np.cos(2 * math.pi * 250e3 * time)
+    found = measure.amplitudes(values)
+    assert found[0] == pytest.approx(0.25, rel=1e-12)
+    assert found[10] == pytest.approx(0.5, rel=1e-12)
+    assert found[50] == pytest.approx(0.02, rel=1e-12)
+
+
+def test_amplitudes_refuse_short_and_garbled_records():
+    with pytest.raises(measure.MeasureError):
+        measure.amplitudes(np.ones(8))
+    values = 0.5 * np.cos(2 * math.pi * 50e3 * np.arange(100) * PERIOD)
+    values[7] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.amplitudes(values)
+
+
 # ------------------------------------------------------------------ records
 
 def test_falling_edges_take_falls_only():

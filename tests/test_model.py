@@ -9,7 +9,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from sigzbp import design, measure, model
+from sigzbp import design, measure, model, records
 from sigzbp.switched import read_network
 
 bench = importlib.import_module("model")
@@ -203,10 +203,12 @@ def test_bench_refuses_an_ota_off_its_operating_point():
 
 def test_bench_reads_each_printed_value_once():
     text = "gain_db = 74.5\ninput_f = 1.5e-12\n"
-    assert bench.printed(text, ("gain_db", "input_f"), "deck") == {"gain_db": 74.5, "input_f": 1.5e-12}
-    with pytest.raises(bench.BenchError):
-        bench.printed(text + "gain_db = 70\n", ("gain_db",), "deck")
-    with pytest.raises(bench.BenchError):
-        bench.printed("gain_db = \n", ("gain_db",), "deck")
-    with pytest.raises(bench.BenchError):
-        bench.printed(text, ("cap_c1",), "deck")
+    assert records.printed(text, ("gain_db", "input_f"), "deck") == {"gain_db": 74.5, "input_f": 1.5e-12}
+    with pytest.raises(measure.MeasureError):
+        records.printed(text + "gain_db = 70\n", ("gain_db",), "deck")
+    with pytest.raises(measure.MeasureError):
+        records.printed("gain_db = \n", ("gain_db",), "deck")
+    with pytest.raises(measure.MeasureError):
+        records.printed("gain_db = nan\n", ("gain_db",), "deck")
+    with pytest.raises(measure.MeasureError):
+        records.printed(text, ("cap_c1",), "deck")

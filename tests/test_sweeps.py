@@ -19,25 +19,6 @@ def wave(count, *tones):
     return sum(amplitude * np.cos(2 * math.pi * frequency * time + phase) for amplitude, frequency, phase in tones)
 
 
-# ------------------------------------------------------------------ amplitudes
-
-def test_amplitudes_scale_dc_nyquist_and_inner_bins_alike():
-    values = 0.25 + wave(100, (0.5, 50e3, 0.3), (0.02, 250e3, 0.0))
-    found = sweeps.amplitudes(values)
-    assert found[0] == pytest.approx(0.25, rel=1e-12)
-    assert found[10] == pytest.approx(0.5, rel=1e-12)
-    assert found[50] == pytest.approx(0.02, rel=1e-12)
-
-
-def test_amplitudes_refuse_short_and_garbled_records():
-    with pytest.raises(measure.MeasureError):
-        sweeps.amplitudes(np.ones(8))
-    values = wave(100, (0.5, 50e3, 0.0))
-    values[7] = math.nan
-    with pytest.raises(measure.MeasureError):
-        sweeps.amplitudes(values)
-
-
 # ------------------------------------------------------------------ spectrum figures
 
 def test_spectrum_figures_of_known_harmonics():

@@ -243,22 +243,38 @@ def tone_with_ring(time, values, frequency, ring, harmonics=1):
 
 # ------------------------------------------------------------------ FFT tones
 
+def coherent_cycles(size, rate, frequency):
+    """Whole cycles of a frequency in a record of size samples; broken cycles fail."""
+    cycles = size * frequency / rate
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasureError(f"record of {size} samples holds {cycles:.4f} cycles "
+                           f"of {frequency / 1e3:g} kHz, not a whole number")
+    return round(cycles)
+
+
+def folded(size, index):
+    """The bin, DC to Nyquist, that a line of index cycles lands on."""
+    index %= size
+    return min(index, size - index)
+
+
+def amplitudes(samples):
+    """Peak amplitude in each bin of a real record, DC to Nyquist."""
+    values = _clean(samples, "FFT record", 16)
+    found = np.abs(np.fft.rfft(values)) * 2 / values.size
+    # DC and Nyquist have no mirror bin, so they carry half the scale
+    found[0] /= 2
+    if values.size % 2 == 0:
+        found[-1] /= 2
+    return found
+
+
 def fft_tones(samples, rate, frequency, harmonics=3):
     """Amplitudes of a tone and its harmonics from a coherent record (whole cycles only)."""
     values = _clean(samples, "FFT record", 16)
-    cycles = values.size * frequency / rate
-    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
-        raise MeasureError(f"record of {values.size} samples holds {cycles:.4f} cycles, not a whole number")
-    spectrum = np.fft.rfft(values - values.mean()) * 2 / values.size
-    # Nyquist has no mirror bin, so it carries half the scale
-    if values.size % 2 == 0:
-        spectrum[-1] /= 2
-    found = []
-    for order in range(1, harmonics + 1):
-        alias = (order * round(cycles)) % values.size
-        alias = min(alias, values.size - alias)
-        found.append(float(abs(spectrum[alias])))
-    return found
+    cycles = coherent_cycles(values.size, rate, frequency)
+    found = amplitudes(values - values.mean())
+    return [float(found[folded(values.size, order * cycles)]) for order in range(1, harmonics + 1)]
 
 
 def decibels(ratio):

@@ -2,7 +2,9 @@
 # records.py             bench records read at the ADC's sampling instants
 # ==============================================================================
 
+import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -48,6 +50,22 @@ def samples(path, after, vdd=None, input_name="ind"):
     output = measure.sample(data["time"], data["adcd"], edges + HOLD_S)
     level = measure.sample(data["time"], data[input_name], edges) if input_name else np.zeros_like(edges)
     return Samples(edges, output, level)
+
+
+def printed(text, names, source):
+    """Values that a deck echoed as 'name = value', each exactly once and finite."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)\s*$", text, flags=re.M)
+        if len(found) != 1:
+            raise measure.MeasureError(f"{source} printed {name} {len(found)} times, not once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise measure.MeasureError(f"{source} printed {name} = {found[0]}") from None
+        if not math.isfinite(values[name]):
+            raise measure.MeasureError(f"{source} printed {name} = {found[0]}")
+    return values
 
 
 def figure(name, value, digits=6):

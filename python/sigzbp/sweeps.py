@@ -67,40 +67,10 @@ class Spectrum:
     sfdr_db: float
 
 
-def _cycles(values, rate, frequency):
-    cycles = values.size * frequency / rate
-    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
-        raise measure.MeasureError(f"record of {values.size} samples holds {cycles:.4f} cycles "
-                                   f"of {frequency / 1e3:g} kHz, not a whole number")
-    return round(cycles)
-
-
-def _folded(size, index):
-    index %= size
-    return min(index, size - index)
-
-
-def _record(values):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 16 or not np.all(np.isfinite(values)):
-        raise measure.MeasureError("a spectrum needs at least 16 finite samples")
-    return values
-
-
-def amplitudes(values):
-    """Peak amplitude in each bin of a real record, DC to Nyquist."""
-    values = _record(values)
-    found = np.abs(np.fft.rfft(values)) * 2 / values.size
-    # DC and Nyquist have no mirror bin, so they carry half the scale
-    found[0] /= 2
-    if values.size % 2 == 0:
-        found[-1] /= 2
-    return found
-
-
 def bin_amplitude(values, rate, frequency):
     values = np.asarray(values, dtype=float)
-    return float(amplitudes(values)[_folded(values.size, _cycles(values, rate, frequency))])
+    index = measure.folded(values.size, measure.coherent_cycles(values.size, rate, frequency))
+    return float(measure.amplitudes(values)[index])
 
 
 def spectrum_figures(values, rate, frequency, orders=SPECTRUM_ORDERS):
@@ -111,9 +81,9 @@ def spectrum_figures(values, rate, frequency, orders=SPECTRUM_ORDERS):
     bin are counted once, under the lower order.
     """
     values = np.asarray(values, dtype=float)
-    found = amplitudes(values)
-    cycles = _cycles(values, rate, frequency)
-    tone = _folded(values.size, cycles)
+    found = measure.amplitudes(values)
+    cycles = measure.coherent_cycles(values.size, rate, frequency)
+    tone = measure.folded(values.size, cycles)
     if tone == 0 or 2 * tone == values.size:
         raise measure.MeasureError(f"a tone at {frequency / 1e3:g} kHz falls on DC or Nyquist")
     fundamental = float(found[tone])
@@ -122,7 +92,7 @@ def spectrum_figures(values, rate, frequency, orders=SPECTRUM_ORDERS):
 
     harmonics, taken = {}, {0, tone}
     for order in range(2, orders + 1):
-        index = _folded(values.size, order * cycles)
+        index = measure.folded(values.size, order * cycles)
         if index not in taken:
             harmonics[order] = float(found[index])
             taken.add(index)
@@ -141,12 +111,19 @@ def spectrum_figures(values, rate, frequency, orders=SPECTRUM_ORDERS):
     )
 
 
+def _record(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 16 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a record needs at least 16 finite samples")
+    return values
+
+
 def response_point(inputs, outputs, rate, frequency):
     """Gain in dB and phase in degrees, output against input, at one coherent frequency."""
     inputs, outputs = _record(inputs), _record(outputs)
     if inputs.shape != outputs.shape:
         raise measure.MeasureError("input and output records differ in length")
-    index = _folded(inputs.size, _cycles(inputs, rate, frequency))
+    index = measure.folded(inputs.size, measure.coherent_cycles(inputs.size, rate, frequency))
     if index == 0 or 2 * index == inputs.size:
         raise measure.MeasureError(f"{frequency / 1e3:g} kHz falls on DC or Nyquist")
     source, result = np.fft.rfft(inputs)[index], np.fft.rfft(outputs)[index]
@@ -295,7 +272,7 @@ def sweep(parameters, folder, corner, tone_values=None):
     # long spectrum
     _, outputs = runs.steady(sine(SPECTRUM_VPP, TONE_HZ), SPECTRUM_PERIODS, "spectrum")
     figures = spectrum_figures(outputs, RATE_HZ, TONE_HZ)
-    found = amplitudes(outputs)
+    found = measure.amplitudes(outputs)
     with np.errstate(divide="ignore"):
         levels = 20 * np.log10(found / figures.fundamental)
     frequencies = np.arange(found.size) * RATE_HZ / outputs.size
