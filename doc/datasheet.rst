@@ -749,8 +749,9 @@ project, and each must fail its check.
 ==============
 
 The items below stand in ``signoff/pending``, which CI prints. None of them
-is a row of the specification, so the sign-off of ``signoff/sigzbp.toml``
-does not wait for them.
+binds: noise_stretch is a stretch row of the specification, which gates
+nothing, and the others are the project's own, so the sign-off of
+``signoff/sigzbp.toml`` does not wait for them.
 
 .. list-table::
    :header-rows: 1
@@ -760,6 +761,11 @@ does not wait for them.
    * - model_hd3
      - The model reads HD3 23 dB below the transistors at ss_cold, where the
        distortion is made in the filter (section 7).
+   * - noise_stretch
+     - The noise estimate is 61.5, 55.7 and 68.7 uVrms at tt, ss_cold and
+       ff_hot against the 50 uVrms stretch aim (clean-clone CI of commit
+       4a52789, schematic). Reaching it would take about 1.9 times the
+       capacitance, worked from the kT/C and OTA terms and not run.
    * - cpu_budget
      - A whole-channel transient costs about 1.6 s of CPU a clock period
        against the 1.0 s that the plan budgets.
