@@ -10,7 +10,7 @@ CORNER     ?= tt
 OUTSIDE    := signoff/outside/sigzbp_outside.toml
 CROSSINGS  := ss_cold_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv
 
-.PHONY: all deps layout channel caps check test signoff ripple reset step crossings mismatch sweeps plots clean
+.PHONY: all deps layout channel caps extracted check test signoff ripple reset step crossings mismatch sweeps plots clean
 
 # whole channel at one corner
 all: channel
@@ -26,6 +26,11 @@ channel: deps build/gds/sigzbp_ota.gds
 # capacitor file from the design script
 caps:
 	cd python && $(PYTHON) -m sigzbp.design --write
+
+# wiring table of the drawn network, from Magic's extraction
+extracted: deps
+	signoff extract signoff/sigzbp_scnet.toml sigzbp_scnet
+	cd python && $(PYTHON) -m sigzbp.extracted
 
 # measurement and design tests
 check: deps

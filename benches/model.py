@@ -16,7 +16,6 @@ ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from sigzbp import design, measure, model, records  # noqa: E402
-from sigzbp.switched import read_network  # noqa: E402
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -107,12 +106,9 @@ def parameters(blocks, wires, phase_s):
 
 
 def wire_loads():
-    network = read_network(design.BIQUAD.read_text())
-    loads = dict(network.wires)
-    for node in ("s1p", "s2p", "v1p", "outp"):
-        if node not in loads:
-            raise BenchError(f"the biquad carries no wire load on {node}")
-    return loads
+    """The drawn network's wiring and the wires between leaves, on the nodes the model carries."""
+    loads = design.wire_loads()
+    return {node: loads[node] for node in ("s1p", "s2p", "v1p", "outp")}
 
 
 # ------------------------------------------------------------------ ring-downs

@@ -13,7 +13,7 @@ from sigzbp.switched import ChargeModel, read_network
 
 
 def netlist():
-    return design.BIQUAD.read_text()
+    return design.netlist()
 
 
 def ideal_values(target, kinds=None):

@@ -27,7 +27,7 @@ def parameters(**changes):
 
 
 def charge_model(gain, summing):
-    network = read_network(design.BIQUAD.read_text())
+    network = read_network(design.netlist())
     network.wires = []
     return design.ChargeModel(network, VALUES, gain=gain, extra_summing=summing)
 

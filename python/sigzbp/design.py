@@ -9,11 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from .switched import ChargeModel, read_network
+from . import extracted
+from .switched import ChargeModel, read_network, read_wire_loads
 
 ROOT = Path(__file__).resolve().parents[2]
 BIQUAD = ROOT / "spice" / "sigzbp_biquad.spice"
+SCNET = extracted.SCHEMATIC
 CAPS = ROOT / "spice" / "sigzbp_caps.spice"
+WIRES = ROOT / "benches" / "wires.inc"
 
 # ------------------------------------------------------------------ targets
 CENTRE_HZ = 50e3
@@ -90,8 +93,34 @@ def ratios_to_values(ratios):
     return values
 
 
+# ------------------------------------------------------------------ netlist and wiring
+
+def netlist():
+    """The biquad and its network cell, as one text."""
+    return BIQUAD.read_text() + "\n" + SCNET.read_text()
+
+
+def wire_loads(table=None, wires=None):
+    """Load to ground on each node of the wiring table: the drawn network's own and the wires between leaves."""
+    rows = extracted.read_table(table or extracted.TABLE).rows
+    between = read_wire_loads(Path(wires or WIRES).read_text())
+    missing = [node for node in rows if node not in between]
+    if missing:
+        raise ValueError(f"{Path(wires or WIRES).name} holds no wire on {' '.join(missing)}")
+    return {node: row.wiring_f + between[node] for node, row in rows.items()}
+
+
+def loaded_network():
+    """The biquad's branches with the wire loads on their nodes."""
+    network = read_network(netlist())
+    network.wires = list(wire_loads().items())
+    return network
+
+
+# ------------------------------------------------------------------ charge model
+
 def model(values, gain_db=OTA_GAIN_DB, network=None, summing=OTA_INPUT_F):
-    network = network or read_network(BIQUAD.read_text())
+    network = network or loaded_network()
     return ChargeModel(network, values, gain=10 ** (gain_db / 20), extra_summing=summing)
 
 
@@ -210,6 +239,7 @@ def report(target, ratios, drawn, gain_db):
     ideal_values = ratios_to_values({"k2": target.k2, "k3": target.k3, "k4": target.k4, "k5": target.k5, "k6": target.k6})
     ib1, ib0 = model(ideal_values, gain_db=200, summing=0.0, network=_bare()).poles()
     integrator = values["c1"]
+    loads, table = wire_loads(), extracted.read_table()
     rows = [
         ("b1 ideal", f"{target.b1:.4f}"), ("b0 ideal", f"{target.b0:.4f}"),
         ("k2 k3 ideal (held input)", f"{target.k2:.4f} {target.k3:.4f}"),
@@ -217,6 +247,8 @@ def report(target, ratios, drawn, gain_db):
         ("b1 b0 from the netlist, ideal OTA", f"{ib1:.4f} {ib0:.4f}"),
         ("ring-down fo, Q expected", f"{natural / 1e3:.2f} kHz {quality:.2f}"),
         ("OTA gain assumed", f"{gain_db:.1f} dB"),
+        ("wire loads s1p s2p v1p outp", " ".join(f"{loads[node] * 1e15:.1f}" for node in ("s1p", "s2p", "v1p", "outp"))
+         + f" fF, {'extracted' if table.generated else 'stand-in table, not extracted'}"),
         ("k2 k3 k4 k5 k6 corrected", " ".join(f"{ratios[name]:.4f}" for name in ("k2", "k3", "k4", "k5", "k6"))),
     ]
     for kind, part in drawn.items():
@@ -234,9 +266,7 @@ def report(target, ratios, drawn, gain_db):
 
 
 def _bare():
-    network = read_network(BIQUAD.read_text())
-    network.wires = []
-    return network
+    return read_network(netlist())
 
 
 def main(argv=None):

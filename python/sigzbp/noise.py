@@ -8,7 +8,7 @@ import math
 import numpy as np
 
 from . import design
-from .switched import ChargeModel, read_network
+from .switched import ChargeModel
 
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (40e3, 60e3)
@@ -67,7 +67,7 @@ def in_band(density, path, gains, frequencies):
 
 def ktc(values, temperature_c, network=None, gain_db=design.OTA_GAIN_DB, points=21):
     """Input-referred rms of the switched branches' kT/C over the band, and each branch's share."""
-    network = network or read_network(design.BIQUAD.read_text())
+    network = network or design.loaded_network()
     frequencies = np.linspace(*BAND_HZ, points)
     gains = signal_gains(network, values, frequencies, gain_db)
     kelvin = temperature_c + 273.15
@@ -87,7 +87,7 @@ def estimate(values, temperature_c, variances, network=None, gain_db=design.OTA_
     OTA2 reaches the output directly and through the k4 + k6 branch, so the
     two paths add as phasors.
     """
-    network = network or read_network(design.BIQUAD.read_text())
+    network = network or design.loaded_network()
     switched, shares = ktc(values, temperature_c, network, gain_db, points)
     frequencies = np.linspace(*BAND_HZ, points)
     gains = signal_gains(network, values, frequencies, gain_db)

@@ -23,25 +23,48 @@ class Network:
     outputs: tuple = ("outp", "outn")
 
 
-def _number(word):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)", word.lower())
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)", word.lower())
     if not match:
         raise ValueError(f"not a number: {word}")
-    return float(match[1]) * scale[match[2]]
+    return float(match[1]) * SCALES[match[2]]
 
 
-def read_network(text, name="sigzbp_biquad"):
-    """Branches of subcircuit NAME: capacitor cells sigzbp_cap_KIND, gates sigzbp_tg_*, OTAs."""
-    body = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?$(.*?)^\.ends", text)
-    if not body:
+def subcircuit(text, name):
+    """Port names and body lines of subcircuit NAME, comments and continuations resolved."""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b(.*?)$(.*?)^\.ends", text)
+    if not match:
         raise ValueError(f"no subcircuit {name}")
-    network = Network()
-    for line in body[1].split("\n"):
+    lines = []
+    for line in match[2].split("\n"):
         line = re.sub(r"\s\$.*", "", line).strip()
-        if not line or line[0] in "*.":
-            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and line[0] not in "*.":
+            lines.append(line)
+    return match[1].split(), lines
+
+
+def read_branches(text, name, nodes=None, flatten=True):
+    """Branches of subcircuit NAME: capacitor cells sigzbp_cap_KIND, gates sigzbp_tg_*, OTAs.
+
+    With NODES the ports are renamed to them. Instances of other subcircuits
+    in TEXT are flattened one level. Their inner nodes keep their own names,
+    so each such cell may be placed once only.
+    """
+    ports, lines = subcircuit(text, name)
+    if nodes is not None and len(nodes) != len(ports):
+        raise ValueError(f"{name} has {len(ports)} ports, its instance {len(nodes)} nodes")
+    rename = dict(zip(ports, nodes or ports))
+    defined = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    network = Network()
+    placed = set()
+    for line in lines:
         words = line.split()
+        words[1:-1] = [rename.get(word, word) for word in words[1:-1]]
         cell = words[-1].lower()
         if words[0][0] in "xX" and cell.startswith("sigzbp_cap_"):
             network.capacitors.append((words[1], words[2], cell[len("sigzbp_cap_"):]))
@@ -52,14 +75,48 @@ def read_network(text, name="sigzbp_biquad"):
         elif words[0][0] in "cC":
             ground = words[2] if words[2] in GROUNDS else words[1]
             node = words[1] if ground == words[2] else words[2]
-            network.wires.append((node, _number(words[3])))
+            network.wires.append((node, spice_number(words[3])))
         elif words[0][0] in "xX" and any(word.startswith("sky130_fd_pr__") for word in words):
             continue
+        elif words[0][0] in "xX" and flatten and cell in defined and cell not in placed:
+            placed.add(cell)
+            inner = read_branches(text, cell, words[1:-1], flatten=False)
+            network.capacitors += inner.capacitors
+            network.switches += inner.switches
+            network.amplifiers += inner.amplifiers
+            network.wires += inner.wires
         else:
             raise ValueError(f"line the charge model cannot place: {line}")
+    return network
+
+
+def read_network(text, name="sigzbp_biquad"):
+    """The biquad's branches, with its network cell flattened into it."""
+    network = read_branches(text, name)
     if not network.amplifiers:
         raise ValueError(f"{name} holds no sigzbp_ota")
     return network
+
+
+def read_wire_loads(text):
+    """Wire loads to ground of a bench include, by node of the biquad.
+
+    A bench reaches a net as xdut.NET, as xdut.xbq.NET or, for the top's
+    ports, by its own name. Every net that the top passes to the biquad keeps
+    its name there, so the prefixes are simply dropped.
+    """
+    loads = {}
+    for number, line in enumerate(text.split("\n"), start=1):
+        line = re.sub(r"\s\$.*", "", line).strip()
+        if not line or line[0] in "*.":
+            continue
+        words = line.split()
+        if words[0][0] not in "cC" or len(words) != 4 or "0" not in words[1:3]:
+            raise ValueError(f"line {number} is not a wire load to ground: {line}")
+        node = (words[2] if words[1] == "0" else words[1]).lower()
+        node = re.sub(r"^xdut\.(xbq\.)?", "", node)
+        loads[node] = loads.get(node, 0.0) + spice_number(words[3])
+    return loads
 
 
 class ChargeModel:
