@@ -9,6 +9,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
 OUTSIDE    := signoff/outside/sigzbp_outside.toml
 CROSSINGS  := ss_cold_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv
+GDS        := build/gds/sigzbp_ota.gds build/gds/sigzbp_scnet.gds
 
 .PHONY: all deps layout channel caps extracted check test signoff ripple reset step crossings mismatch sweeps plots clean
 
@@ -20,7 +21,7 @@ deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-channel: deps build/gds/sigzbp_ota.gds
+channel: deps $(GDS)
 	signoff sim signoff/sigzbp.toml channel tone ringdown current --corner $(CORNER)
 
 # capacitor file from the design script
@@ -28,7 +29,7 @@ caps:
 	cd python && $(PYTHON) -m sigzbp.design --write
 
 # wiring table of the drawn network, from Magic's extraction
-extracted: deps
+extracted: deps build/gds/sigzbp_scnet.gds
 	signoff extract signoff/sigzbp_scnet.toml sigzbp_scnet
 	cd python && $(PYTHON) -m sigzbp.extracted
 
@@ -36,11 +37,15 @@ extracted: deps
 check: deps
 	$(PYTHON) -m pytest -q tests
 
-# OTA layout and its picture; the GDS is built, never committed
-layout: build/gds/sigzbp_ota.gds doc/sigzbp_ota_layout.png
+# layouts and their pictures; the GDS is built, never committed
+layout: $(GDS) doc/sigzbp_ota_layout.png
 
 build/gds/sigzbp_ota.gds: layout/sigzbp_ota.py
 	$(PYTHON_EXE) layout/sigzbp_ota.py
+
+# the network's unit counts come from the design script's capacitor file
+build/gds/sigzbp_scnet.gds: layout/sigzbp_scnet.py spice/sigzbp_caps.spice
+	$(PYTHON_EXE) layout/sigzbp_scnet.py
 
 doc/sigzbp_ota_layout.png: build/gds/sigzbp_ota.gds layout/plot_ota.py
 	$(PYTHON_EXE) layout/plot_ota.py
@@ -48,7 +53,7 @@ doc/sigzbp_ota_layout.png: build/gds/sigzbp_ota.gds layout/plot_ota.py
 # what CI runs
 test: check signoff
 
-signoff: deps build/gds/sigzbp_ota.gds
+signoff: deps $(GDS)
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
@@ -80,7 +85,7 @@ mismatch:
 
 # long model sweeps and the transistors' tone, outside CI
 # ss_cold has the least HD3 margin and the lowest supply rejection
-sweeps: deps build/gds/sigzbp_ota.gds
+sweeps: deps $(GDS)
 	signoff sim signoff/sigzbp.toml model tone --corner tt,ss_cold -j 2 --out build/sweeps
 	cd python && $(PYTHON) -m sigzbp.sweeps $(CURDIR)/build/sweeps/spec/model/tt/parameters.txt \
 	  $(CURDIR)/build/sweeps/tt --tone $(CURDIR)/build/sweeps/spec/values.csv

@@ -23,11 +23,11 @@ def main():
         "ota2_phase2": (found["ota_out4_uvrms"] * 1e-6) ** 2,
     }
     temperature = float(records.environment("SIGNOFF_TEMP"))
-    scale = design.AREA_BY_CORNER[records.environment("SIGNOFF_CAP")] / design.AREA_F_PER_UM2
+    corner = records.environment("SIGNOFF_CAP")
 
     target = design.ideal()
     drawn = design.draw(design.ratios_to_values(design.corrected(target)), target)
-    values = {kind: part.value * scale for kind, part in drawn.items()}
+    values = {kind: part.value_at(corner) for kind, part in drawn.items()}
     figures = noise.estimate(values, temperature, variances)
     for name, value in figures.items():
         records.figure(name, value * 1e6)

@@ -32,9 +32,11 @@ LANE = 0.4            # met4 lanes, feeders and risers
 # sit side by side and share one feeder.
 BRANCHES = {"k6": ("t6p", "b6p"), "k46": ("t46p", "b46p"), "k2": ("s1p", "inp"), "c1": ("s1p", "v1p"),
             "k5": ("t5p", "b5p"), "k3": ("s2p", "inp"), "c2": ("s2p", "outp")}
-# odd whole units and fractional units on the centre row, left to right
-CENTRE = [("k5", "fraction"), ("k3", "single"), ("k3", "fraction"), ("k2", "single"),
-          ("k2", "fraction"), ("k46", "fraction"), ("k6", "single"), ("k6", "fraction")]
+# Odd whole units and fractional units on the centre row, left to right, in
+# the order that keeps every branch's centroid within 0.4 um of the centre.
+# Entries that the capacitor file does not call for are left out.
+CENTRE = [("k5", "single"), ("k46", "fraction"), ("k6", "single"), ("k3", "fraction"), ("k2", "fraction"),
+          ("k6", "fraction"), ("k5", "fraction"), ("k46", "single"), ("k2", "single"), ("k3", "single")]
 
 # ------------------------------------------------------------------ switch blocks
 # Distances u from the far edge of a block toward its array.
@@ -65,8 +67,8 @@ COMPLEMENT = {"p1": "p1_b", "p2": "p2_b", "p1d": "p1d_b", "p2d": "p2d_b", "pd": 
 SUMMING_LINES = (["p1", "p2", "pd"], ["p1_b", "p2_b", "pd_b", "pd"])
 DRIVEN_LINES = (["p1d", "p2d", "pd"], ["p1d_b", "p2d_b", "pd_b"])
 
-SUMMING_TRACKS = ["vcm", "t6p", "t46p", "s1p", "t5p", "s2p"]
-SUMMING_PITCH = 1.6
+SUMMING_TRACKS = ["t5p", "s2p", "vcm", "t6p", "t46p", "s1p"]
+SUMMING_PITCH = 2.0
 DRIVEN_TRACKS = ["b5p", "b46p", "b6p", "outp", "v1p", "inp", "vcm"]
 DRIVEN_PITCH = 1.0
 

@@ -4,6 +4,8 @@
 
 from pathlib import Path
 
+import re
+
 import pytest
 
 from sigzbp import design, extracted, measure
@@ -113,7 +115,7 @@ def test_missing_or_garbled_table_fails(tmp_path):
         extracted.read_table(tmp_path / "none.txt")
     lines = extracted.TABLE.read_text().split("\n")
     path = tmp_path / "table.txt"
-    path.write_text("\n".join(line.replace("175.0000", "175.O") for line in lines))
+    path.write_text("\n".join(re.sub(r"^(s1p\s+\d+)\.", r"\1.O", line) for line in lines))
     with pytest.raises(measure.MeasureError):
         extracted.read_table(path)
     path.write_text("\n".join(line for line in lines if not line.startswith("outn")))
@@ -166,11 +168,10 @@ def test_design_loads_are_the_table_and_the_wires_summed(tmp_path):
     assert loads["outn"] / FEMTO == pytest.approx(143.0 + 30, abs=1e-3)
 
 
-def test_stand_in_table_keeps_the_old_estimates():
+def test_committed_table_is_generated_and_feeds_the_loads():
     table = extracted.read_table()
+    between = read_wire_loads(design.WIRES.read_text())
     loads = design.wire_loads()
-    assert not table.generated
-    for node in extracted.SUMMING:
-        assert loads[node] == pytest.approx(60e-15)
-    for node in extracted.DRIVEN:
-        assert loads[node] == pytest.approx(195e-15)
+    assert table.generated
+    for node in extracted.SUMMING + extracted.DRIVEN:
+        assert loads[node] == pytest.approx(table.rows[node].wiring_f + between[node])
