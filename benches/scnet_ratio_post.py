@@ -75,21 +75,10 @@ def ratios(found):
 
 def drawn_ratios(text):
     """Ratio of each drawn branch to its integrating capacitor, from the capacitor file."""
-    values = {}
-    for kind, body in re.findall(r"(?ms)^\.subckt\s+sigzbp_cap_(\w+)\s+top\s+bottom\s*$(.*?)^\.ends", text):
-        total = 0.0
-        for line in body.splitlines():
-            words = line.split()
-            if not words or words[0][0] in "*":
-                continue
-            sizes = dict(word.split("=", 1) for word in words[4:] if "=" in word)
-            try:
-                if words[3] != "sky130_fd_pr__cap_mim_m3_1":
-                    raise ValueError
-                total += int(sizes["m"]) * design.mim(float(sizes["w"]), float(sizes["l"]))
-            except (IndexError, KeyError, ValueError):
-                raise measure.MeasureError(f"sigzbp_cap_{kind} holds '{line.strip()}'") from None
-        values[kind] = total
+    try:
+        values = {kind: part.value for kind, part in design.read_caps(text).items()}
+    except ValueError as error:
+        raise measure.MeasureError(str(error)) from None
     missing = sorted({*AGAINST, *AGAINST.values()} - values.keys())
     if missing:
         raise measure.MeasureError(f"the capacitor file lacks {', '.join(missing)}")

@@ -3,13 +3,15 @@
 # ==============================================================================
 
 import math
-import re
+import sys
 from pathlib import Path
 
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
-CAPS = ROOT / "spice" / "sigzbp_caps.spice"
+sys.path.insert(0, str(ROOT / "python"))
+
+from sigzbp.design import CAPS, read_caps  # noqa: E402
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -157,21 +159,6 @@ def dummy(x, y, drop):
 
 
 # ------------------------------------------------------------------ branches
-def read_caps(text):
-    """Whole units and fractional length of each branch, from the design script's file."""
-    drawn = {}
-    for name, body in re.findall(r"(?ms)^\.subckt\s+sigzbp_cap_(\w+)\s.*?$(.*?)^\.ends", text):
-        units = re.search(r"^xunit\s.*\bw=7\s+l=7\s+m=(\d+)\b", body, re.M)
-        fraction = re.search(r"^xfraction\s.*\bw=7\s+l=([\d.]+)\s+m=1\b", body, re.M)
-        if not units:
-            raise ValueError(f"sigzbp_cap_{name} has no whole units")
-        drawn[name] = (int(units[1]), float(fraction[1]) if fraction else 0.0)
-    missing = set(BRANCHES) - set(drawn)
-    if missing:
-        raise ValueError(f"{CAPS.name} lacks {sorted(missing)}")
-    return drawn
-
-
 def side_columns(drawn):
     """Column heights of each branch on one side of the centre line.
 
@@ -180,7 +167,7 @@ def side_columns(drawn):
     """
     plan = []
     for kind in BRANCHES:
-        side = drawn[kind][0] // 2
+        side = drawn[kind].units // 2
         count = math.ceil(side / ROWS)
         plan += [(kind, side // count + (1 if k < side % count else 0)) for k in range(count)]
     return plan
@@ -292,7 +279,7 @@ class Network:
         self.drawn = drawn
         self.side = side_columns(drawn)
         self.centre = [(kind, part) for kind, part in CENTRE
-                       if part == "single" and drawn[kind][0] % 2 or part == "fraction" and drawn[kind][1]]
+                       if part == "single" and drawn[kind].units % 2 or part == "fraction" and drawn[kind].fraction_um]
         self.columns = len(self.centre) + 2 * len(self.side)
         self.width = (self.columns + 2) * PITCH
 
@@ -333,7 +320,7 @@ class Network:
         for x, kind, part, height in self.plan():
             top_net, bottom_net = BRANCHES[kind]
             if part == "fraction":
-                items = [(self.middle, self.drawn[kind][1])]
+                items = [(self.middle, self.drawn[kind].fraction_um)]
             else:
                 items = [(self.middle + (k - (height - 1) / 2) * PITCH, UNIT) for k in range(height)]
             for y, length in items:
@@ -522,7 +509,11 @@ def runs(groups):
 
 
 if __name__ == "__main__":
-    network = Network(read_caps(CAPS.read_text()))
+    drawn = read_caps(CAPS.read_text())
+    missing = set(BRANCHES) - set(drawn)
+    if missing:
+        raise SystemExit(f"{CAPS.name} lacks {sorted(missing)}")
+    network = Network(drawn)
     network.draw()
     out = ROOT / "build" / "gds" / "sigzbp_scnet.gds"
     network.write(out)

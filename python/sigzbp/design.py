@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -212,6 +213,32 @@ def draw(values, target, **options):
 
 
 # ------------------------------------------------------------------ output
+
+def read_caps(text):
+    """Drawn units of each branch from the capacitor file, as caps_file writes it."""
+    drawn = {}
+    for kind, body in re.findall(r"(?ms)^\.subckt\s+sigzbp_cap_(\w+)\s+top\s+bottom\s*$(.*?)^\.ends", text):
+        units, fraction = 0, 0.0
+        for line in body.splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            try:
+                sizes = dict(word.split("=", 1) for word in words[4:])
+                width, length, count = float(sizes["w"]), float(sizes["l"]), int(sizes["m"])
+                if words[3] != "sky130_fd_pr__cap_mim_m3_1" or width != UNIT_UM:
+                    raise ValueError
+            except (IndexError, KeyError, ValueError):
+                raise ValueError(f"sigzbp_cap_{kind} holds '{line.strip()}'") from None
+            if length == UNIT_UM and not units:
+                units = count
+            elif count == 1 and not fraction:
+                fraction = length
+            else:
+                raise ValueError(f"sigzbp_cap_{kind} holds '{line.strip()}'")
+        drawn[kind] = Drawn(units, fraction)
+    return drawn
+
 
 def caps_file(drawn):
     lines = [
