@@ -38,7 +38,7 @@ TOLERANCE = 0.002             # fo or Q moved by rounding before a fraction is d
 MIM_BY_CORNER = {"typ": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
 
 # ------------------------------------------------------------------ parasitics
-OTA_GAIN_DB = 70.0            # OTA DC gain at tt from its block bench
+OTA_GAIN_DB = 74.5            # OTA DC gain at tt from the model bench's block run
 OTA_INPUT_F = 40e-15          # gate and junction load on each summing node
 
 
