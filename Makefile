@@ -38,7 +38,7 @@ check: deps
 	$(PYTHON) -m pytest -q tests
 
 # layouts and their pictures; the GDS is built, never committed
-layout: $(GDS) doc/sigzbp_ota_layout.png
+layout: $(GDS) doc/sigzbp_ota_layout.png doc/sigzbp_scnet_layout.png
 
 build/gds/sigzbp_ota.gds: layout/sigzbp_ota.py
 	$(PYTHON_EXE) layout/sigzbp_ota.py
@@ -47,8 +47,8 @@ build/gds/sigzbp_ota.gds: layout/sigzbp_ota.py
 build/gds/sigzbp_scnet.gds: layout/sigzbp_scnet.py spice/sigzbp_caps.spice
 	$(PYTHON_EXE) layout/sigzbp_scnet.py
 
-doc/sigzbp_ota_layout.png: build/gds/sigzbp_ota.gds layout/plot_ota.py
-	$(PYTHON_EXE) layout/plot_ota.py
+doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $*
 
 # what CI runs
 test: check signoff

@@ -3,7 +3,6 @@
 
 * benches/model.py puts the corner's models and the cells ahead of this deck.
 
-.include ../spice/sigzbp_caps.spice
 
 * ==============================================================================
 * OTA in phase 1, biased by the reference
@@ -64,24 +63,29 @@ bcs ms 0 v = v(xslew.vcmb)
 lcs xslew.ctrl ms 1e6
 
 * ==============================================================================
-* capacitors, one of each branch, top plate driven
+* capacitors of the drawn network, phases held
 * ==============================================================================
 
-vcap tc 0 dc 0 ac 1
-vc1  tc t1 0
-vc2  tc t2 0
-vk2  tc t3 0
-vk3  tc t4 0
-vk46 tc t5 0
-vk6  tc t6 0
-vk5  tc t7 0
-xc1  t1 0 sigzbp_cap_c1
-xc2  t2 0 sigzbp_cap_c2
-xk2  t3 0 sigzbp_cap_k2
-xk3  t4 0 sigzbp_cap_k3
-xk46 t5 0 sigzbp_cap_k46
-xk6  t6 0 sigzbp_cap_k6
-xk5  t7 0 sigzbp_cap_k5
+* Summing nodes are held at vcm and their currents sensed while one driven
+* node at a time carries the AC drive. With p1 and p1d on, k2 and k3 take inp,
+* C1 takes v1p, k46 and C2 take outp. With p1 and p2d on, k6 takes outp and
+* k5 takes v1p.
+vnq  nq  0 {vdd*0.45}
+vnhi nhi 0 {vdd}
+vnlo nlo 0 0
+
+vain ain  nq dc 0 ac 0
+vav1 av1  nq dc 0 ac 0
+vaot aout nq dc 0 ac 0
+vas1 as1  nq 0
+vas2 as2  nq 0
+xneta vdd 0 0 nq ain nq as1 nq av1 nq as2 nq aout nq nhi nlo nhi nlo nlo nhi nlo nhi sigzbp_scnet
+
+vbv1 bv1  nq dc 0 ac 0
+vbot bout nq dc 0 ac 0
+vbs1 bs1  nq 0
+vbs2 bs2  nq 0
+xnetb vdd 0 0 nq nq nq bs1 nq bv1 nq bs2 nq bout nq nhi nlo nlo nhi nlo nhi nhi nlo sigzbp_scnet
 
 * ==============================================================================
 * analyses
@@ -89,7 +93,7 @@ xk5  t7 0 sigzbp_cap_k5
 
 .control
 set num_threads=1
-save op on gp gn vcm vip#branch vsp#branch vsn#branch vc1#branch vc2#branch vk2#branch vk3#branch vk46#branch vk6#branch vk5#branch
+save op on gp gn vcm vip#branch vsp#branch vsn#branch vas1#branch vas2#branch vbs1#branch vbs2#branch
 let w = 2*pi*100k
 
 * outputs at vcm
@@ -109,10 +113,6 @@ let a = mag((v(op) - v(on))/(v(gp) - v(gn)))
 echo "gain_10p = $&a"
 let cin = imag(i(vip)/v(gp))/w
 echo "input_f = $&cin"
-foreach name c1 c2 k2 k3 k46 k6 k5
-  let c = imag(i(v$name))/w
-  echo "cap_$name = $&c"
-end
 
 alter cop 20p
 alter con 20p
@@ -134,6 +134,32 @@ ac lin 1 0.1 0.1
 let g = db(mag((v(op) - v(on))/(v(gp) - v(gn))))
 echo "gain_swing_db = $&g"
 
+* network branches, one drive at a time
+alter vain acmag = 1
+ac lin 1 100k 100k
+let c = abs(imag(i(vas1)))/w
+echo "cap_k2 = $&c"
+let c = abs(imag(i(vas2)))/w
+echo "cap_k3 = $&c"
+alter vain acmag = 0
+alter vav1 acmag = 1
+alter vbv1 acmag = 1
+ac lin 1 100k 100k
+let c = abs(imag(i(vas1)))/w
+echo "cap_c1 = $&c"
+let c = abs(imag(i(vbs2)))/w
+echo "cap_k5 = $&c"
+alter vav1 acmag = 0
+alter vbv1 acmag = 0
+alter vaot acmag = 1
+alter vbot acmag = 1
+ac lin 1 100k 100k
+let c = abs(imag(i(vas1)))/w
+echo "cap_k46 = $&c"
+let c = abs(imag(i(vas2)))/w
+echo "cap_c2 = $&c"
+let c = abs(imag(i(vbs1)))/w
+echo "cap_k6 = $&c"
 .endc
 
 .end

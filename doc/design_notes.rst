@@ -5,7 +5,8 @@ sigzbp design notes
 Each note records a failure met while the circuit was designed, with its
 cause and its fix. Figures name the run that made them. Notes 1 to 11 come
 from the first circuit, notes 12 to 21 from closing the corners and drawing
-the OTA, notes 22 on from the real-number model.
+the OTA, notes 22 to 25 from the real-number model, and notes 26 on from
+drawing the switched-capacitor network.
 
 1. Damping lost with the usual phase assignment
 ===============================================
@@ -457,3 +458,75 @@ current both scaled by 0.7, the model reads Q = 6.49 and HD3 = -73.6 dBc, as
 the transistors do, but its gain rises to 12.13 dB against 12.00 dB, so
 slower settling alone does not explain the transistors. The model's HD3 and
 IM3 records are lower bounds, and the case stands in the open items.
+
+26. First network layout shorted its plates to ground
+=====================================================
+
+The first run of the network's layout script gave an LVS short from vss to
+every summing node and to v1p. Two shapes did it. The ground plate that joins
+the dummies of a column to the ring was drawn as one box from the ring to the
+branch, so in a column without dummies it reached the branch's own bottom
+plate. And the ring's dummies took their top plates sideways on met4 across
+the column's top-plate lane. The joins now run from the ring to the first
+dummy only, and every dummy takes its top plate down on a post beside the
+column's strap. The same run found mcon spacing, met3 pads below the minimum
+area and wide-metal spacing around the islands in the ground plate, all
+mended before the first clean DRC.
+
+27. Ratio of the network off at the fast corner
+===============================================
+
+The first extracted network read k3 at -0.117% from its drawn ratio at
+ff_hot, against the 0.1% budget (``signoff sim signoff/sigzbp_scnet.toml
+ratio`` on the layout of commit b0610f4, 0.067% at tt, 0.066% at ss_cold).
+The design script's MIM model was area and fringe on a shrunk drawn size,
+while the kit's model that the sign-off simulates is ca (w + dw) (l + dw),
+with dw = 0.15 um at the typical corner, 0.245 um at the high and 0.055 um at
+the low capacitor corner. k3's fractional unit was 7 x 2 um, and its share of
+the branch moves with dw, by about 0.05% at each capacitor corner already on
+the schematic. The design script now uses the kit's model and draws no
+fractional unit shorter than a whole one, so that dw moves every part of a
+branch alike. k3 is now 16 units and 7 x 9.1 um, and the odd counts moved to
+k46, k5 and k6. The worst error is 0.067%, 0.069% and 0.070% at tt, ss_cold
+and ff_hot, and the halves differ by 0.006% at most (sign-off run of
+sigzbp_scnet on commit d8dde10).
+
+28. Capacitor mismatch of one unit for a whole branch
+=====================================================
+
+The capacitor file gave each branch's units as m=N with mf=N, meant to spread
+the mismatch over the units. The kit's model takes that from its parameter
+mult and ignores mf, so in a schematic mismatch run every branch drew the
+mismatch of a single unit, about sqrt(N) too large (a 104-unit bank read a
+sigma of 5.3e-4 over 20 seeds with mf against 6.5e-5 with mult). The file now
+gives mult=N. The extracted network holds one device a unit, each with its
+own draw, so its mismatch is that of the drawn units. The schematic records
+of the supply bench made before this change overstate the capacitors' share
+of the mismatch.
+
+29. Summing-node wiring over its budget
+=======================================
+
+Magic's extraction puts 122.0 fF on s1p and 95.8 fF on s2p outside their own
+branches, against the 80 fF of the plan (``make extracted`` on commit
+d8dde10). The halves agree within 0.3%. Almost all of it is capacitance to
+ground: 111 fF on s1p and 83 fF on s2p. Each column takes its top plate to
+the summing side on a met4 lane over the dummies below it and over the inner
+ring, about 1.2 fF a dummy, and the summing node's met2 track runs most of
+the array's width. Coupling to other signals is small once the tracks were
+ordered so that each summing node lies beside its own branches' nodes (s1p
+to t5p fell from 12 fF to 2.9 fF, s1p to s2p is 0.8 fF). The design script
+takes the extracted figure, so fo, Q and gain are corrected for it, and the
+feedback factor of each integrator moves by about 1%. Not fixed, listed as
+``scnet_summing_wiring``.
+
+30. Q above the design script's prediction
+==========================================
+
+The first ring-down on the extracted network read fo = 50.022 kHz and
+Q = 6.433 at tt against the script's 50.019 kHz and 6.411 (Q 0.34% high).
+The script corrected the ratios for an OTA gain of 70 dB, a figure from
+before the OTA's sinks were widened, while the model bench's block run reads
+74.5 dB at tt. With 74.5 dB the same drawn ratios predict 50.031 kHz and
+6.423. The script now corrects for 74.5 dB.
+

@@ -279,3 +279,85 @@ faults below and none in the other changes.
        ring on the sum of the two runs and holding it in the difference is
        the proposed fix. Listed as ``supply_fit_ring``.
      - A re-fit of the stored records of ss_cold sample 1.
+
+6. Review of the drawn channel and its modes
+============================================
+
+The plan's second part (the network, reference and clock generator drawn,
+the macro with its LEF, and the 5 kHz and 100 kHz modes) was reviewed by
+reading, with rule values taken from the kit's Magic and KLayout decks. The
+network is drawn now. Findings that belong to the modes or to the macro have
+no run yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - RV1
+     - major
+     - A 7.84 um pitch leaves 0.56 um between the bottom plates of
+       neighbouring units against 1.2 um (capm.2b, capm.2b_a), and 0.5 um from
+       a capm to unrelated met3 (capm.11).
+     - Fixed. Units sit at 8.48 um in both directions. Units of one branch
+       share a bottom plate only within their column, and every via2 lands
+       between two units of its own column or on a plate extension, never
+       under a capm.
+     - Zero DRC errors in Magic and KLayout on the network
+       (``signoff run signoff/sigzbp_scnet.toml``). The area is 438.0 x
+       397.6 um (0.174 mm2), over the 0.09 mm2 of the plan, which stands in
+       ``signoff/pending`` as ``scnet_area``.
+   * - RV2
+     - major
+     - At fs = 1 MHz a ring-down on the landed channel reads 94.93 kHz and
+       Q 7.82 at ss_cold. OTA2 does not settle in 0.45 us at the 50 kHz bias.
+     - The hf input and a second pair of reference mirrors, sized by a step
+       bench at 1 MHz.
+     - Not run yet. It belongs to the carrier modes, which are built after
+       the drawn reference. Listed as ``mode_100k``.
+   * - RV3
+     - major
+     - A chip strap on met5 across one half of the array couples about 18 fF
+       of supply to one summing node and none to its twin.
+     - The macro's LEF blocks met5 over the whole macro. The network itself
+       draws nothing above met4.
+     - Not run yet. The LEF belongs to the macro. Listed as
+       ``macro_met5_obstruction``.
+   * - RV4
+     - major
+     - Ideal wire-load capacitors in spice/ fail the macro's LVS, and wiring
+       between leaves is never extracted while the channel lists leaves only.
+     - Fixed for the network. Its own wiring is extracted, and the estimates
+       of the wires between leaves moved to ``benches/wires.inc``, which
+       every channel deck includes. The reference and clock generator keep
+       their own estimates until they are drawn.
+     - The network's LVS match. ``test_no_ideal_element_in_the_ip`` in
+       ``tests/test_netlists.py`` fails on any R, C or L in the netlists of
+       the drawn leaves, the biquad and the top. Every locked row on the
+       extracted macro is still to come with the macro
+       (``macro_extracted_rows``).
+   * - RV5
+     - minor
+     - Scaling the 50 kHz limits by fs/500 kHz asks 23 to 25 dB and Q of 10 to
+       14 at 100 kHz.
+     - fo and its window scale, Q and gain keep their limits.
+     - Not run yet. The fitter tests at fs = 50 kHz and 1 MHz come with the
+       mode benches (``mode_5k``, ``mode_100k``).
+   * - RV6
+     - minor
+     - The plan budgeted CI at 40 minutes, above the aim of 30.
+     - CI budget 30 minutes on eight cores.
+     - The wall time of the clean-clone CI run, in each closing note. With
+       the extracted network a clock period takes more CPU than budgeted
+       (``cpu_budget``).
+   * - RV7
+     - minor
+     - The switched-capacitor CMFB needs about 14 clock periods, which is
+       280 us at fs = 50 kHz.
+     - Start-up is budgeted in clock periods, 25 of them.
+     - Not run yet. The 5 kHz mode's benches release pd 25 periods before
+       they measure (``mode_5k``).
