@@ -23,11 +23,14 @@ phase 2. The capacitor ratios are computed from the netlist's own branches and
 corrected for the OTA's finite gain, so fo, Q and gain land untrimmed.
 
 Every figure below names the run that made it and says whether it comes from
-the transistors or from the real-number model. In every transistor run the
-two OTAs are the netlist extracted from the drawn layout, while the
-reference, the clock generator and the biquad's switches and capacitors are
-schematics with junction areas and estimated wire loads. The sign-off's own
-table calls such a run "on the schematic" for that reason.
+the transistors or from the real-number model. In the transistor runs of
+section 5.2 the two OTAs and the switched-capacitor network are the netlists
+extracted from their drawn layouts, while the reference and the clock
+generator are schematics with junction areas and estimated wire loads, and
+the wires between the cells are estimates in ``benches/wires.inc``. The
+sign-off's own table calls such a run "on the schematic" for that reason.
+Records of earlier sections that were made before the network was drawn say
+so.
 
 2. Features
 ===========
@@ -47,7 +50,7 @@ table calls such a run "on the schematic" for that reason.
 3. Block diagram and ports
 ==========================
 
-The channel is built from five subcircuits, one a file under ``spice/``.
+The channel is built from six subcircuits, one a file under ``spice/``.
 
 ::
 
@@ -81,8 +84,12 @@ The blocks are listed in the table below.
    * - sigzbp_clkgen
      - non-overlapping two-phase generator with delayed phases and smp
      - schematic
+   * - sigzbp_scnet
+     - transmission gates, cap_mim_m3_1 array with its dummy ring, reset
+       gates and pd inverters
+     - extracted layout (capacitance)
    * - sigzbp_biquad
-     - transmission gates, cap_mim_m3_1 array, reset gates, two OTAs
+     - one sigzbp_scnet and two sigzbp_ota
      - schematic
    * - sigzbp
      - reference, clock generator and biquad
@@ -517,35 +524,92 @@ highest at ss_cold.
 5.8 Area
 --------
 
-The OTA with its CMFB is drawn and measures 101.8 x 190.1 um (19349 um2,
-bounding box, sign-off run of commit 155e331). The rest of the channel is not
-drawn yet. Its area is estimated at 0.13 mm2 from the parts below, with 30%
-added for wiring and guard rings.
+The table below gives the bounding box of each drawn cell. The reference and
+the clock generator are not drawn yet.
 
 .. list-table::
    :header-rows: 1
 
-   * - Part
-     - Basis
+   * - Cell
+     - Size (um)
      - Area (um2)
-   * - Two OTAs
-     - drawn layout
-     - 38 700
-   * - Capacitor array
-     - 881 units of 7 x 7 um at a 7.84 um pitch (capm spacing 0.84 um)
-     - 54 100
-   * - vcm and reference capacitors
-     - drawn sizes of the schematic
-     - 1 900
-   * - Switches, reference, clock generator
-     - device areas of the schematics, four times for spacing and wells
-     - 6 000
-   * - Wiring and guard rings
-     - 30% of the above
-     - 30 200
-   * - Channel
-     -
-     - about 131 000
+     - Run
+   * - sigzbp_ota
+     - 101.8 x 190.1
+     - 19 349
+     - sign-off run of commit 155e331
+   * - sigzbp_scnet
+     - 438.0 x 397.6
+     - 174 160
+     - sign-off run of sigzbp_scnet, commit d8dde10
+
+The network holds 884 units of 7 x 7 um at a pitch of 8.48 um, the ring of
+dummies around each half and the columns' own dummies, and two switch blocks
+a half with their tracks. It is almost twice the 0.09 mm2 that the plan
+budgeted, because columns of unequal length leave dummies beside them and the
+switch blocks and channels take 36% of the height (open item
+``scnet_area``).
+
+5.9 Switched-capacitor network
+------------------------------
+
+The network is drawn by ``layout/sigzbp_scnet.py`` from the unit counts that
+the design script writes into ``spice/sigzbp_caps.spice``. Each half is an
+array of columns, one branch a column, each column centred on the half's
+centre row and mirrored about its centre line, so that every branch's
+centroid lies within 0.4 um of the half's centre. Odd whole units and the
+fractional units sit on the centre row. The n half is the mirror image of the
+p half about the channel's axis. Top plates leave each column toward the axis,
+where the summing-side gates and the phase lines are, and bottom plates leave
+toward the outer edge, where the driven-side gates are. Where a top-plate
+wire passes over another net, a ground strip lies between them.
+
+The network's own configuration simulates its extracted netlist alone, with
+its summing nodes held at vcm. The table below gives the charge ratio of each
+branch to its integrating capacitor against the drawn ratio (sign-off run of
+sigzbp_scnet on commit d8dde10, extracted layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Worst ratio error
+     - 0.1%
+     - 0.067%
+     - 0.069%
+     - 0.070%
+   * - Worst p-n difference
+     - 0.05%
+     - 0.005%
+     - 0.002%
+     - 0.006%
+
+Magic's extraction gives the wiring of each summing node outside its own
+branches in the table below (``make extracted`` on commit d8dde10,
+``python/sigzbp/scnet_extracted.txt``). The design script takes these
+figures when it corrects the ratios.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Wiring (fF)
+     - Largest phase-line coupling (fF)
+   * - s1p, s1n
+     - 122.0, 122.3
+     - 0.38, 0.38 (p1_b)
+   * - s2p, s2n
+     - 95.8, 96.0
+     - 0.29, 0.29 (p1_b)
+
+The plan budgets 80 fF a summing node with halves within 3%, and 2 fF of
+phase-line coupling with halves within 10%. The wiring misses its budget and
+stands in the open items (``scnet_summing_wiring``). Almost all of it is to
+ground, and coupling to any other signal is 2.9 fF at most (design note 29).
 
 6. Typical characteristics
 ==========================

@@ -62,14 +62,14 @@ The top cell `sigzbp` (spice/sigzbp.spice) has the ports below.
 
 ## 3 Use
 
-`make` simulates the whole channel at the typical corner and prints its figures. `make test` runs what CI runs: the design and measurement tests, then `signoff run` on every configuration in signoff/, then the list of open items. Both install the Python packages of requirements.txt when they are missing, and build the OTA's GDS from layout/sigzbp_ota.py with `$PYTHON_EXE`, which must have the klayout module.
+`make` simulates the whole channel at the typical corner and prints its figures. `make test` runs what CI runs: the design and measurement tests, then `signoff run` on every configuration in signoff/, then the list of open items. Both install the Python packages of requirements.txt when they are missing, and build the GDS of the OTA and of the switched-capacitor network from layout/sigzbp_ota.py and layout/sigzbp_scnet.py with `$PYTHON_EXE`, which must have the klayout module.
 
 ```
 make
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the design machine, with ngspice and the sky130A kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make caps` reruns the design script and rewrites `spice/sigzbp_caps.spice`.
+The project needs `signoff`, the sign-off command installed on the design machine, with ngspice and the sky130A kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make caps` reruns the design script and rewrites `spice/sigzbp_caps.spice`, from which the network's layout takes its unit counts. `make extracted` extracts the drawn network and rewrites the wiring table `python/sigzbp/scnet_extracted.txt` that the design script reads.
 
 Runs that CI does not make are make targets, each writing under build/: `make sweeps` (the model's frequency response, HD3 against amplitude, long spectrum, two-tone and alias records at tt and ss_cold), `make mismatch` (16 supply samples at ss_cold, 8 ringdown and tone samples at tt), `make crossings` (each block's shortest bench at the crossings of the ranges), `make step` (OTA charge-step overshoot), `make reset` (start from a V1 state of +-0.4 V) and `make ripple` (10 against 20 mV of supply tone). `make plots` draws the datasheet's plots from finished runs and installs matplotlib if it is missing. The model needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs. The results are recorded in the datasheet and in doc/design_notes.rst.
 
@@ -78,8 +78,8 @@ Runs that CI does not make are make targets, each writing under build/: `make sw
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the capacitors written by the design script |
-| layout/ | klayout.db script of the OTA's layout, and the script that draws its picture |
-| benches/ | ngspice decks, one a figure group, with their post scripts |
+| layout/ | klayout.db scripts of the OTA's and the network's layouts, and the script that draws their pictures |
+| benches/ | ngspice decks, one a figure group, with their post scripts, and the estimated wires between the cells (wires.inc) |
 | python/sigzbp/ | design script, charge model of the netlist, measurement code, noise estimate, model runner and sweeps |
 | sv/ | real-number SystemVerilog model of the channel and its testbench |
 | tests/ | tests of the design script, the measurement code and the model, and the planted faults |
