@@ -184,7 +184,7 @@ def device(x, u, kind, w, l, lvt, gate_line, at):
         box("lvtn", *at(x - half - 0.18, u - 0.18, x + half + 0.18, u + w + 0.18))
     for side in (-1, 1):
         sd = x + side * 0.355
-        cuts = spread(u + 0.06 + 0.085 - 0.085, u + w - 0.06, 0.17, 0.34) if w >= 0.29 else [u + w / 2]
+        cuts = spread(u + 0.06, u + w - 0.06, 0.17, 0.34) if w >= 0.29 else [u + w / 2]
         for c in cuts:
             box("licon", *at(sd - 0.085, c - 0.085, sd + 0.085, c + 0.085))
         for c in spread(cuts[0] - 0.005, cuts[-1] + 0.005, 0.17, 0.36):
@@ -324,7 +324,7 @@ class Network:
             else:
                 items = [(self.middle + (k - (height - 1) / 2) * PITCH, UNIT) for k in range(height)]
             for y, length in items:
-                unit(*point(x, y), length) if sign > 0 else unit(x, -y, length)
+                unit(*point(x, y), length)
                 area = sums.setdefault(kind, [0.0, 0.0, 0.0])
                 area[0] += UNIT * length
                 area[1] += UNIT * length * x
