@@ -589,7 +589,8 @@ sigzbp_scnet on commit d8dde10, extracted layout).
      - 0.006%
 
 Magic's extraction gives the wiring of each summing node outside its own
-branches in the table below (``make extracted`` on commit d8dde10,
+branches in the table below (``make extracted`` after the halves were made
+exact mirror images, design review AC1,
 ``python/sigzbp/scnet_extracted.txt``). The design script takes these
 figures when it corrects the ratios.
 
@@ -600,10 +601,10 @@ figures when it corrects the ratios.
      - Wiring (fF)
      - Largest phase-line coupling (fF)
    * - s1p, s1n
-     - 122.0, 122.3
+     - 122.0, 122.0
      - 0.38, 0.38 (p1_b)
    * - s2p, s2n
-     - 95.8, 96.0
+     - 95.8, 95.8
      - 0.29, 0.29 (p1_b)
 
 The plan budgets 80 fF a summing node with halves within 3%, and 2 fF of

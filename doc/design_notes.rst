@@ -509,7 +509,8 @@ of the mismatch.
 
 Magic's extraction puts 122.0 fF on s1p and 95.8 fF on s2p outside their own
 branches, against the 80 fF of the plan (``make extracted`` on commit
-d8dde10). The halves agree within 0.3%. Almost all of it is capacitance to
+d8dde10). The halves agreed within 0.3%, and exactly once the ring's
+dummies were drawn as mirror images (design review AC1). Almost all of it is capacitance to
 ground: 111 fF on s1p and 83 fF on s2p. Each column takes its top plate to
 the summing side on a met4 lane over the dummies below it and over the inner
 ring, about 1.2 fF a dummy, and the summing node's met2 track runs most of

@@ -361,3 +361,44 @@ no run yet and stand in ``signoff/pending``.
      - Start-up is budgeted in clock periods, 25 of them.
      - Not run yet. The 5 kHz mode's benches release pd 25 periods before
        they measure (``mode_5k``).
+
+7. Review of the changes made while drawing the network
+=======================================================
+
+The fractional-unit rule, the kit's MIM model and mult in the design script,
+the correction for 74.5 dB, the extracted wiring table, the network's
+floorplan, the two pd inverters, the model's block run on the drawn network
+and the bench include of the wires between leaves were reviewed by a reviewer
+who had only the specification, the plan and these changes. It worked the
+cases with the design script, the charge model, the GDS and the extracted
+netlist, and ran no simulation. It found the faults below and none in the
+other changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - AC1
+     - minor
+     - The n half was not the mirror image of the p half. The ring dummies
+       that drop their top plate sideways did so at y + 2.3 um in both
+       halves, so in the n half the drops faced the axis. 239.5 um2 of met4
+       and 7.5 um2 of via3 differed, and s1n had 0.35 fF more to ground than
+       s1p.
+     - Fixed. A sideways drop runs on the side away from the axis in either
+       half. The extracted wiring of the halves now agrees exactly.
+     - ``test_halves_are_mirror_images`` in ``tests/test_layout.py``, which
+       reads 239.5 um2 of met4 on the layout before the fix.
+   * - AC2
+     - minor
+     - With the network at 0.174 mm2, the leaves alone add up to 0.223 mm2,
+       over the plan's 0.18 mm2 for the whole macro before any wiring.
+     - Not fixed. Area does not bind. Packing the centre row's units into
+       fewer columns would save about 0.027 mm2. Listed with ``scnet_area``.
+     - The datasheet's area table, and the macro's bounding box once it is
+       drawn.

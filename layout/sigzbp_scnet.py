@@ -138,9 +138,10 @@ def unit(x, y, length):
             square("via3", cx, cy, 0.2)
 
 
-def dummy(x, y, drop):
+def dummy(x, y, drop, sign=1):
     """A unit with both plates on vss. Its top plate is taken up beside the
-    column's strap and dropped onto the ground plate in the gap on side drop."""
+    column's strap and dropped onto the ground plate in the gap on side drop.
+    A sideways drop runs on the far side from the axis of the half of sign."""
     box("capm", x - UNIT / 2, y - UNIT / 2, x + UNIT / 2, y + UNIT / 2)
     box("met3", x - UNIT / 2 - 0.14, y - UNIT / 2 - 0.14, x + UNIT / 2 + 0.14, y + UNIT / 2 + 0.14)
     side = -1 if drop == "left" else 1
@@ -154,8 +155,9 @@ def dummy(x, y, drop):
         square("via3", post, edge, 0.2)
     else:
         edge = x + side * (UNIT / 2 + GAP / 2)
-        box("met4", min(post, edge) - 0.2, y + 1.95, max(post, edge) + 0.2, y + 2.65)
-        square("via3", edge, y + 2.3, 0.2)
+        jog = y + sign * 2.3
+        box("met4", min(post, edge) - 0.2, jog - 0.35, max(post, edge) + 0.2, jog + 0.35)
+        square("via3", edge, jog, 0.2)
 
 
 # ------------------------------------------------------------------ branches
@@ -371,8 +373,8 @@ class Network:
         # ring of dummies, its plates joined into one ground
         inner, outer = ("down", "up") if sign > 0 else ("up", "down")
         for k in range(self.columns + 2):
-            dummy(*point(self.x_of(k), self.row0), "right" if k <= self.columns else "left")
-            dummy(*point(self.x_of(k), self.row_out), "right" if k <= self.columns else "left")
+            dummy(*point(self.x_of(k), self.row0), "right" if k <= self.columns else "left", sign)
+            dummy(*point(self.x_of(k), self.row_out), "right" if k <= self.columns else "left", sign)
         for k in range(1, ROWS + 1):
             for column in (0, self.columns + 1):
                 dummy(*point(self.x_of(column), self.row0 + k * PITCH), inner if k > ROWS // 2 else outer)
