@@ -35,17 +35,18 @@ so.
 2. Features
 ===========
 
-- Centre frequency 49.88 to 50.04 kHz and ring-down Q 6.42 to 6.49 over
+- Centre frequency 49.82 to 50.03 kHz and ring-down Q 6.42 to 6.49 over
   process, 1.62 to 1.98 V and -20 to 85 C, untrimmed
-- Passband gain 11.99 to 12.02 dB at 50 kHz
-- Supply rejection of 63.3 dB or more for a 20 mV, 50 kHz supply tone, worst
-  over corners and 16 mismatch samples
-- HD3 of -73.5 dBc or better at 200 mVpp differential input
-- 221 uA at 1.8 V and 27 C, 5.5 nA in power-down
-- Input-referred noise of 68.7 uVrms or less over 40 to 60 kHz (estimate)
-- Drawn OTA with its common-mode feedback, 19349 um2
+- Passband gain 11.98 to 12.02 dB at 50 kHz
+- Supply rejection of 62.7 dB or more for a 20 mV, 50 kHz supply tone, worst
+  over corners and four mismatch samples at each
+- HD3 of -71.8 dBc or better at 200 mVpp differential input
+- 222 uA at 1.8 V and 27 C, 5.8 nA in power-down
+- Input-referred noise of 69.2 uVrms or less over 40 to 60 kHz (estimate)
+- Drawn OTA with its common-mode feedback, 19349 um2, and drawn
+  switched-capacitor network, 0.174 mm2, both extracted in every channel run
 - Real-number SystemVerilog model (``sv/sigzbp_model.sv``) whose centre
-  frequency agrees with the transistors within 0.3% at every corner
+  frequency agrees with the transistors within 0.35% at every corner
 
 3. Block diagram and ports
 ==========================
@@ -176,7 +177,7 @@ ahead of the channel must attenuate such interference.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow process, high
 R and C) and ff_hot (1.98 V, 85 C, fast process, low R and C). The figures of
 sections 5.2 and 5.3 come from ``signoff run signoff/sigzbp.toml``, run by
-``.ci/run`` on a clean clone of commit 155e331, unless a row names another
+``.ci/run`` on a clean clone of commit 2ad2a68, unless a row names another
 run. Supply rejection takes four fixed-seed mismatch samples at each corner,
 and the table gives the worst.
 
@@ -197,49 +198,49 @@ limit. Every binding row is met.
      - Unit
    * - Carrier gain, sensor model to ADC load
      - 11.5 to 12.5
-     - 11.98
      - 11.97
-     - 12.02
+     - 11.96
+     - 12.01
      - dB
    * - Centre frequency, ring-down fit
      - 48.5 to 51.5
+     - 50.01
+     - 49.82
      - 50.03
-     - 49.88
-     - 50.04
      - kHz
    * - Q, ring-down fit
      - 5 to 7
      - 6.42
      - 6.49
-     - 6.43
+     - 6.42
      -
    * - Passband gain at 50 kHz
      - 11.5 to 12.5
+     - 11.98
      - 11.99
-     - 12.00
      - 12.02
      - dB
    * - HD3 at 200 mVpp differential
      - at most -55
-     - -80.4
-     - -73.5
-     - -87.5
+     - -80.3
+     - -71.8
+     - -89.0
      - dBc
    * - Supply rejection, 20 mV at 50 kHz, worst of 4 samples
      - at least 40 (stretch 55)
-     - 64.6
-     - 63.3
-     - 64.6
+     - 63.9
+     - 62.7
+     - 64.1
      - dB
    * - Input-referred noise, 40 to 60 kHz, estimate
      - at most 80 (stretch 50)
-     - 61.5
-     - 55.7
-     - 68.7
+     - 61.6
+     - 55.6
+     - 69.2
      - uVrms
    * - Supply current, clocks running
      - at most 250 at tt
-     - 221
+     - 222
      - 156
      - 324
      - uA
@@ -263,16 +264,15 @@ limit. Every binding row is met.
      - uA
    * - Model centre frequency against transistors
      - at most 1
-     - 0.008
-     - 0.290
-     - 0.018
+     - 0.007
+     - 0.343
+     - 0.005
      - %
 
 The supply current at ss_cold and ff_hot comes from ``signoff sim
 signoff/sigzbp.toml current --corner tt,ss_cold,ff_hot``, on the circuits of
-commit 155e331 (section 5.4), because the row binds at tt alone. The model
-row is that of ``signoff sim signoff/sigzbp.toml model`` at the three corners
-on commit 45425bb, the model that this datasheet describes. The noise figure
+commit 155e331 before the network was drawn (section 5.4), because the row
+binds at tt alone. The noise figure
 is an estimate from the OTAs' .noise and the folded kT/C of every switched
 capacitor, because ngspice has no periodic noise analysis and its devices are
 silent in a transient. The noise stretch aim of 50 uVrms is missed at every
@@ -310,10 +310,23 @@ The project adds the rows below, each with its own reason.
      - 72.2
      - 75.6
      - dB
+   * - Network charge ratio against the drawn ratio, worst branch
+     - at most 0.1
+     - 0.067
+     - 0.069
+     - 0.070
+     - %
+   * - Network charge ratio, p half against n half, worst branch
+     - at most 0.05
+     - 0.005
+     - 0.002
+     - 0.006
+     - %
 
-The OTA's own row is judged by ``signoff run signoff/sigzbp_ota.toml``, which
-also requires zero DRC errors in KLayout and Magic and an LVS match in
-netgen. The model's gain row catches a bias slip that costs the OTA its gain
+The OTA's own row is judged by ``signoff run signoff/sigzbp_ota.toml`` and
+the network's rows by ``signoff run signoff/sigzbp_scnet.toml`` (section
+5.9), each of which also requires zero DRC errors in KLayout and Magic and an
+LVS match in netgen. The model's gain row catches a bias slip that costs the OTA its gain
 while the channel's rows still hold (section 8).
 
 5.4 Supply current
@@ -321,7 +334,9 @@ while the channel's rows still hold (section 8).
 
 The supply current of the whole channel at each corner is given below, from
 ``signoff sim signoff/sigzbp.toml current --corner tt,ss_cold,ff_hot`` on the
-circuits of commit 155e331. The current bench runs the clocks, then raises pd.
+circuits of commit 155e331, before the network was drawn. The current bench
+runs the clocks, then raises pd. With the drawn network, the sign-off run of
+section 5.2 reads 222 uA and 5.8 nA at tt.
 
 .. list-table::
    :header-rows: 1
@@ -460,10 +475,10 @@ This case stands in the open items.
 -------------------
 
 The model bench simulates the OTA alone for its DC gain, transconductance,
-slew current and input and output capacitance, measures every capacitor of
-the biquad at the corner, runs a transistor ring-down, and runs the model's
-ring-down on the same clock edges. The figures below come from ``signoff sim
-signoff/sigzbp.toml model`` at the three corners on commit 45425bb.
+slew current and input and output capacitance, measures every branch of the
+extracted network with its phases held, runs a transistor ring-down, and runs
+the model's ring-down on the same clock edges. The figures below come from
+the model bench of the sign-off run of section 5.2.
 
 .. list-table::
    :header-rows: 1
@@ -473,25 +488,25 @@ signoff/sigzbp.toml model`` at the three corners on commit 45425bb.
      - ss_cold
      - ff_hot
    * - fo, transistors (kHz)
-     - 50.033
-     - 49.877
-     - 50.038
+     - 50.012
+     - 49.821
+     - 50.028
    * - fo, model (kHz)
-     - 50.029
-     - 50.022
-     - 50.029
+     - 50.015
+     - 49.991
+     - 50.026
    * - fo error (%)
-     - 0.008
-     - 0.290
-     - 0.018
+     - 0.007
+     - 0.343
+     - 0.005
    * - Q, transistors
-     - 6.424
-     - 6.485
-     - 6.425
-   * - Q, model
      - 6.423
-     - 6.425
-     - 6.425
+     - 6.494
+     - 6.423
+   * - Q, model
+     - 6.419
+     - 6.423
+     - 6.421
    * - OTA DC gain at vcm (dB)
      - 74.5
      - 72.2
@@ -517,7 +532,7 @@ signoff/sigzbp.toml model`` at the three corners on commit 45425bb.
      - 418
      - 354
 
-At ss_cold the transistors ring 0.29% lower than the model. The model's
+At ss_cold the transistors ring 0.34% lower than the model. The model's
 single-pole settling leaves out the transmission gates' resistance, which is
 highest at ss_cold.
 
@@ -541,7 +556,7 @@ the clock generator are not drawn yet.
    * - sigzbp_scnet
      - 438.0 x 397.6
      - 174 160
-     - sign-off run of sigzbp_scnet, commit d8dde10
+     - sign-off run of sigzbp_scnet, CI of commit 2ad2a68
 
 The network holds 884 units of 7 x 7 um at a pitch of 8.48 um, the ring of
 dummies around each half and the columns' own dummies, and two switch blocks
@@ -567,7 +582,7 @@ wire passes over another net, a ground strip lies between them.
 The network's own configuration simulates its extracted netlist alone, with
 its summing nodes held at vcm. The table below gives the charge ratio of each
 branch to its integrating capacitor against the drawn ratio (sign-off run of
-sigzbp_scnet on commit d8dde10, extracted layout).
+sigzbp_scnet in the clean-clone CI of commit 2ad2a68, extracted layout).
 
 .. list-table::
    :header-rows: 1
@@ -612,13 +627,18 @@ phase-line coupling with halves within 10%. The wiring misses its budget and
 stands in the open items (``scnet_summing_wiring``). Almost all of it is to
 ground, and coupling to any other signal is 2.9 fF at most (design note 29).
 
+The drawn network is shown below (``make layout`` from the GDS).
+
+.. image:: sigzbp_scnet_layout.png
+   :alt: sigzbp_scnet, drawn layout
+
 6. Typical characteristics
 ==========================
 
 Each plot is made by a script under ``doc/plots/`` (``make plots``) from the
 run named in its title. ``make sweeps`` ran on commit 1fd2fcd, the sign-off
-run is that of commit 155e331 (section 5.1), and ``make mismatch`` ran on the
-circuits of commit 6a621e9.
+run is that of commit 155e331, and ``make mismatch`` ran on the circuits of
+commit 6a621e9, all before the network was drawn.
 
 The ring-down below shows the transistors' ADC samples at tt with the model's
 output on the same clock edges (model bench of ``make sweeps``).
@@ -772,10 +792,10 @@ the open items.
 8. Verification
 ===============
 
-CI runs ``make test`` from ``.ci/run``: the design, measurement and model
-tests, then ``signoff run`` on ``signoff/sigzbp.toml`` and
-``signoff/sigzbp_ota.toml``. Three faults are planted in copies of the
-project, and each must fail its check.
+CI runs ``make test`` from ``.ci/run``: the design, measurement, model and
+layout tests, then ``signoff run`` on ``signoff/sigzbp.toml``,
+``signoff/sigzbp_ota.toml`` and ``signoff/sigzbp_scnet.toml``. Four faults
+are planted in copies of the project, and each must fail its check.
 
 .. list-table::
    :header-rows: 1
@@ -784,7 +804,7 @@ project, and each must fail its check.
      - Slip
      - Caught by
    * - k2_into_output_integrator
-     - the k2 branch wired into integrator 2
+     - the k2 branch wired into integrator 2, in both views of the network
      - function_tt
    * - cascode_diode_short
      - the OTA's NMOS cascode bias diode drawn and netlisted at l = 2
@@ -794,20 +814,23 @@ project, and each must fail its check.
      - one half of the input pair drained into the other fold node in the
        layout
      - LVS
+   * - c2_bottom_on_v1
+     - C2's bottom plates wired to v1p, as C1's are, in the network's layout
+     - LVS
 
 9. What is not covered
 ======================
 
 - Noise is an estimate from .noise and folded kT/C, not a measurement.
-- Only the OTA is drawn and extracted. The reference, the clock generator,
-  the switches and the capacitor array are schematics, and the channel's area
-  is an estimate.
+- The OTA and the switched-capacitor network are drawn and extracted. The
+  reference and the clock generator are schematics, the wires between the
+  cells are estimates, and no macro is drawn yet.
 - The channel has no synthesised logic, so there is no logic bench or
   place-and-route flow.
 - The supply tone is applied at 50 kHz alone. Other ripple frequencies, and
   the 450 kHz alias, are not run on transistors.
-- Parasitics are extracted as capacitance only, and the capacitor units of a
-  branch share one mismatch draw.
+- Parasitics are extracted as capacitance only. The extracted network draws
+  the mismatch of every unit on its own.
 - Antennas, ESD and voltages across devices are not checked.
 
 10. Open items
