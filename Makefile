@@ -33,6 +33,12 @@ extracted: deps build/gds/sigzbp_scnet.gds
 	signoff extract signoff/sigzbp_scnet.toml sigzbp_scnet
 	cd python && $(PYTHON) -m sigzbp.extracted
 
+# the same table from the layout as built, which the sign-off compares with
+# the committed one, so that a redrawn network cannot leave it stale
+build/scnet_extracted.txt: build/gds/sigzbp_scnet.gds python/sigzbp/extracted.py spice/sigzbp_scnet.spice
+	signoff extract signoff/sigzbp_scnet.toml sigzbp_scnet
+	cd python && $(PYTHON) -m sigzbp.extracted --out $(CURDIR)/$@
+
 # measurement and design tests
 check: deps
 	$(PYTHON) -m pytest -q tests
@@ -53,7 +59,7 @@ doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 # what CI runs
 test: check signoff
 
-signoff: deps $(GDS)
+signoff: deps $(GDS) build/scnet_extracted.txt
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \

@@ -607,7 +607,9 @@ Magic's extraction gives the wiring of each summing node outside its own
 branches in the table below (``make extracted`` after the halves were made
 exact mirror images, design review AC1,
 ``python/sigzbp/scnet_extracted.txt``). The design script takes these
-figures when it corrects the ratios.
+figures when it corrects the ratios. ``make signoff`` writes the table again
+from the layout as built, and the network's sign-off fails if it differs from
+the committed one.
 
 .. list-table::
    :header-rows: 1
