@@ -11,7 +11,7 @@ OUTSIDE    := signoff/outside/sigzbp_outside.toml
 CROSSINGS  := ss_cold_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv
 GDS        := build/gds/sigzbp_ota.gds build/gds/sigzbp_scnet.gds
 
-.PHONY: all deps layout channel caps extracted check test signoff ripple reset step crossings mismatch sweeps plots clean
+.PHONY: all deps layout channel caps extracted check test signoff ripple reset step crossings mismatch sweeps plots profile accuracy clean
 
 # whole channel at one corner
 all: channel
@@ -97,6 +97,49 @@ sweeps: deps $(GDS)
 	  $(CURDIR)/build/sweeps/tt --tone $(CURDIR)/build/sweeps/spec/values.csv
 	cd python && $(PYTHON) -m sigzbp.sweeps $(CURDIR)/build/sweeps/spec/model/ss_cold/parameters.txt \
 	  $(CURDIR)/build/sweeps/ss_cold --tone $(CURDIR)/build/sweeps/spec/values.csv
+
+# CPU, timepoints and iterations of every bench at one corner, outside CI:
+# each deck that the last make signoff composed runs again with ngspice's
+# counters; the CPU figures hold only while nothing else runs
+PROFILE_JOBS ?= 1
+
+profile: deps
+	cd python && $(PYTHON) -m sigzbp.cost $(wildcard $(CURDIR)/build/signoff/*/spec) \
+	  --corner $(CORNER) -j $(PROFILE_JOBS) --out $(CURDIR)/build/profile.md
+
+# transient options against the accuracy reference, outside CI: the same
+# decks at reltol 1e-4 with gear and the default trtol and chgtol, then the
+# options of the first sign-off, then those of the configurations. With
+# --samples every bench runs samples, so the supply bench runs on its own.
+# make -j 6 accuracy runs the six channel runs side by side.
+ACCURACY_JOBS      ?= 4
+ACCURACY           := signoff sim signoff/outside/sigzbp_accuracy.toml
+RATIO              := signoff sim signoff/sigzbp_scnet.toml ratio --corner tt,ss_cold -j 2
+options_reference  := -D transient="method=gear reltol=1e-4 klu"
+options_landed     := -D transient="method=gear reltol=1e-3 klu"
+options_chosen     :=
+ACCURACY_VALUES    := $(foreach run,reference landed chosen,build/accuracy/$(run)/nominal/spec/values.csv build/accuracy/$(run)/supply/spec/values.csv)
+
+build/accuracy/%/nominal/spec/values.csv: $(GDS)
+	$(ACCURACY) ringdown tone channel --corner tt,ss_cold --samples 0 -j $(ACCURACY_JOBS) $(options_$*) --out build/accuracy/$*/nominal
+
+build/accuracy/%/supply/spec/values.csv: $(GDS)
+	$(ACCURACY) supply --corner tt,ss_cold --samples 2 -j $(ACCURACY_JOBS) $(options_$*) --out build/accuracy/$*/supply
+
+# The network's bench ran at reltol 1e-5 in the first sign-off too, so only
+# the reference and the chosen options are compared there.
+build/accuracy/ratio/%/spec/values.csv: build/gds/sigzbp_scnet.gds
+	$(RATIO) $(options_$*) --out build/accuracy/ratio/$*
+
+accuracy: deps $(ACCURACY_VALUES) build/accuracy/ratio/reference/spec/values.csv build/accuracy/ratio/chosen/spec/values.csv
+	cd python && status=0; \
+	  $(PYTHON) -m sigzbp.accuracy $(CURDIR)/build/accuracy/reference \
+	    landed=$(CURDIR)/build/accuracy/landed chosen=$(CURDIR)/build/accuracy/chosen \
+	    --check chosen --out $(CURDIR)/build/accuracy/record.md || status=1; \
+	  $(PYTHON) -m sigzbp.accuracy $(CURDIR)/build/accuracy/ratio/reference \
+	    chosen=$(CURDIR)/build/accuracy/ratio/chosen \
+	    --check chosen --out $(CURDIR)/build/accuracy/ratio_record.md || status=1; \
+	  exit $$status
 
 # datasheet plots into doc/, from finished runs, outside CI
 MODEL_RUN       ?= build/sweeps

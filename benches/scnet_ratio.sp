@@ -23,10 +23,6 @@
 
 .param vcm=0.8 dv=0.1
 
-* At the sign-off's reltol of 1e-3 a charge carries up to 0.1 fC of solver
-* error, 0.05% of k6's; at 1e-5 the ratios agree with 1e-6 within 0.001%.
-.option reltol=1e-5
-
 * ==============================================================================
 * supplies, phases and driven nodes
 * ==============================================================================
