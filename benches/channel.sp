@@ -40,7 +40,7 @@ xadc vdd 0 smp outp outn adcp adcn adc_load
 set wr_singlescale
 set wr_vecnames
 save v(smp) v(adcp) v(adcn) v(tissue_p) v(tissue_n)
-tran 10n 410u 0 20n
+tran 10n 160u 0 20n
 let adcd = v(adcp) - v(adcn)
 let carrier = v(tissue_p) - v(tissue_n)
 let smp = v(smp)

@@ -38,7 +38,8 @@ BURST_HZ = 50e3
 BURST_V = 0.2
 BURST_START_S, BURST_STOP_S = 20e-6, 60e-6
 QUIET_S = 64e-6
-RELEASE_S = 10e-6            # pd falls
+QUIET_LEAST = 16             # samples of the ring that the fit reads, as records.samples asks
+RELEASE_S = records.RELEASE_S
 
 
 class BenchError(RuntimeError):
@@ -140,8 +141,8 @@ def transistor_ring(folder, vdd):
 def model_ring(values, edges, folder):
     """The model driven at the transistors' own phase-1 ends, read after the burst."""
     ends = edges[edges > RELEASE_S]
-    if ends.size < 64:
-        raise BenchError(f"only {ends.size} clock periods after pd fell")
+    if np.count_nonzero(ends > QUIET_S) < QUIET_LEAST:
+        raise BenchError(f"only {np.count_nonzero(ends > QUIET_S)} clock periods after the burst")
     _, output = model.simulate(values, burst(ends - 0.5 / records.RATE_HZ), burst(ends), folder, "ringdown")
     quiet = output[ends > QUIET_S]
     return measure.ringdown(quiet, records.RATE_HZ), quiet

@@ -28,7 +28,7 @@ xadc vdd 0 smp outp outn adcp adcn adc_load
 set wr_singlescale
 set wr_vecnames
 save v(smp) v(adcp) v(adcn)
-tran 10n 212u 0 20n
+tran 10n 120u 0 20n
 let adcd = v(adcp) - v(adcn)
 let smp = v(smp)
 wrdata ringdown.dat smp adcd

@@ -32,14 +32,14 @@ xadc vdd 0 smp outp outn adcp adcn adc_load
 set wr_singlescale
 set wr_vecnames
 save v(smp) v(adcp) v(adcn) v(inp) v(inn)
-tran 10n 200u 0 20n
+tran 10n 160u 0 20n
 let adcd = v(adcp) - v(adcn)
 let ind = v(inp) - v(inn)
 let smp = v(smp)
 wrdata supply_plus.dat smp adcd ind
 alterparam polarity = -1
 reset
-tran 10n 200u 0 20n
+tran 10n 160u 0 20n
 let adcd = v(adcp) - v(adcn)
 let ind = v(inp) - v(inn)
 let smp = v(smp)

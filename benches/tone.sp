@@ -24,7 +24,7 @@ xadc vdd 0 smp outp outn adcp adcn adc_load
 set wr_singlescale
 set wr_vecnames
 save v(smp) v(adcp) v(adcn) v(inp) v(inn)
-tran 10n 410u 0 20n
+tran 10n 300u 0 20n
 let adcd = v(adcp) - v(adcn)
 let ind = v(inp) - v(inn)
 let smp = v(smp)

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -127,10 +129,13 @@ def test_alias_db_against_its_reference():
 # ------------------------------------------------------------------ tone bench timing
 
 def test_bench_instants_follow_tone_sp():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "tone.sp").read_text()
+    stop = re.search(r"^tran 10n (\d+)u ", deck, flags=re.M)
+    assert stop and float(stop[1]) * 1e-6 == pytest.approx(sweeps.BENCH_STOP_S)
     periods = int((sweeps.BENCH_STOP_S - records.HOLD_S - sweeps.BENCH_FIRST_END_S) * RATE) + 1
     time = sweeps.BENCH_FIRST_END_S + sweeps.SMP_DELAY_S + np.arange(periods) * PERIOD
     kept = time[time > records.SETTLE_S]
-    assert kept.size == 195
+    assert kept.size == 140
     assert kept[0] == pytest.approx(20.003e-6) and kept[-1] + records.HOLD_S < sweeps.BENCH_STOP_S
 
 

@@ -16,7 +16,14 @@ from . import measure
 RATE_HZ = 500e3
 TONE_HZ = 50e3
 HOLD_S = 0.5e-6            # read the ADC capacitor half a phase after it opened
-SETTLE_S = 20e-6           # pd falls at 10 us in every transient bench
+
+# Every transient bench releases pd after RELEASE_PERIODS, and the fits read
+# from START_PERIODS after that. Both count clock periods, so that a bench
+# at another clock keeps them.
+RELEASE_PERIODS = 5
+START_PERIODS = 5
+RELEASE_S = RELEASE_PERIODS / RATE_HZ
+SETTLE_S = (RELEASE_PERIODS + START_PERIODS) / RATE_HZ
 RING = (49.87e3, 40.8e-6)  # ideal filter's ring, where every tone fit starts its search
 
 

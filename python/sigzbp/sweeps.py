@@ -46,7 +46,7 @@ ALIAS_PERIODS = 1000
 # plus whole periods. smp follows clk by a few ns, and the edges are placed
 # there so that the 20 us sample is kept by the same strict comparison.
 BENCH_VPP = 0.2
-BENCH_STOP_S = 410e-6
+BENCH_STOP_S = 300e-6
 BENCH_FIRST_END_S = 12e-6
 SMP_DELAY_S = 3e-9
 
