@@ -35,7 +35,12 @@ def rejection(plus, minus):
     supply = (plus.output[:count] - minus.output[:count]) / 2
     wanted = measure.tone_with_ring(time, signal, records.TONE_HZ, records.RING)
     source = measure.sine_fit(time, plus.input[:count], records.TONE_HZ)
-    leak = measure.tone_with_ring(time, supply, records.TONE_HZ, records.RING)
+
+    # The leak's start-up rings at the filter's poles, so its ring is held at
+    # the one the signal fit finds. A free ring in a record of tens of uV
+    # settles on whatever else the record holds and moves the leak by dB.
+    ring = (wanted.ring.damped_hz, wanted.ring.decay_s)
+    leak = measure.sine_fit(time, supply, records.TONE_HZ, ring=ring)
 
     # A leak below the fit's own residual is not resolved, so the residual stands in.
     floor = max(leak.amplitude, leak.residual, 1e-12)

@@ -862,10 +862,6 @@ nothing, and the others are the project's own, so the sign-off of
    * - crossing_ota_gain
      - The drawn OTA's gain at swing is 41.1 dB at ff, 85 C and 1.62 V with
        low R and C (section 5.6). No attempt at a fix has been made.
-   * - supply_fit_ring
-     - At ss_cold the supply bench's fit can place the free ring off the
-       filter's own ring and read the leak 1.2 to 1.6 dB high, so the
-       rejection figure errs low only.
    * - reset_runs
      - A start from +0.4 V on V1 reads up to 0.90 dB below the reset, and 10
        against 20 mV of ripple differ by up to 1.02 dB, against 0.5 and 0.2 dB

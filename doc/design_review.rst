@@ -275,10 +275,15 @@ faults below and none in the other changes.
        filter's ring (50.68 kHz, Q 10.5 against 49.74 kHz, Q 6.47), and a
        100 kHz term is left in the residual, so the leak reads 1.2 to 1.6 dB
        high.
-     - Not fixed. The error only lowers the rejection figure. Fitting the
-       ring on the sum of the two runs and holding it in the difference is
-       the proposed fix. Listed as ``supply_fit_ring``.
-     - A re-fit of the stored records of ss_cold sample 1.
+     - Fixed. The leak's ring is held at the ring that the signal fit finds
+       on the sum of the two runs. A free ring also read one record 2.3 dB
+       low in leak once the transient options changed, because the record's
+       other content drew it to the search's Q limit. The 100 kHz term stays
+       in the residual, which floors the leak only where the leak is below it.
+     - ``test_rejection_holds_the_leak_ring_at_the_filter_ring`` in
+       ``tests/test_measure.py``, and the supply rows of the accuracy record
+       in design note 31, where the held ring reads the same leak within
+       0.6 dB under every set of options.
 
 6. Review of the drawn channel and its modes
 ============================================

@@ -296,13 +296,30 @@ def test_rejection_beside_an_off_ideal_ring():
     assert figures["rejection_db"] == pytest.approx(40.0, abs=0.01)
 
 
+def test_rejection_holds_the_leak_ring_at_the_filter_ring():
+    # The filter rings at 49.5 kHz with Q 7 in both records. The supply record
+    # also drifts by 40 uV with a 100 us time constant, which a free ring takes
+    # up, reading the 40 uV leak 4% high.
+    plus, minus = supply_runs(40e-6)
+    decay = math.sqrt(7.0**2 - 0.25) / (math.pi * 49.5e3)
+    settle = np.exp(-(plus.time - 10e-6) / decay) * np.cos(2 * math.pi * 49.5e3 * plus.time)
+    drift = 40e-6 * np.exp(-(plus.time - 20e-6) / 100e-6)
+    plus.output += 5e-3 * settle + 50e-6 * settle + drift
+    minus.output += 5e-3 * settle - 50e-6 * settle - drift
+    figures = rejection(plus, minus)
+    assert figures["leak_uv"] == pytest.approx(40.0, rel=0.015)
+
+
 def test_rejection_floors_a_leak_below_the_residual():
     plus, minus = supply_runs(1e-6)
     noise = 20e-6 * np.random.default_rng(3).standard_normal(plus.time.size)
     plus.output += noise
     minus.output -= noise
     figures = rejection(plus, minus)
-    residual = measure.tone_with_ring(plus.time, noise + 1e-6 * np.sin(2 * math.pi * 50e3 * plus.time + 0.7), 50e3, records.RING).residual
+    signal = (plus.output + minus.output) / 2
+    ring = measure.tone_with_ring(plus.time, signal, 50e3, records.RING).ring
+    supply = noise + 1e-6 * np.sin(2 * math.pi * 50e3 * plus.time + 0.7)
+    residual = measure.sine_fit(plus.time, supply, 50e3, ring=(ring.damped_hz, ring.decay_s)).residual
     assert figures["leak_uv"] == pytest.approx(1e6 * residual, rel=1e-9)
     assert 15 < figures["leak_uv"] < 21
 
