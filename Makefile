@@ -59,10 +59,17 @@ doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 # what CI runs
 test: check signoff
 
+# Eight simulations on the eight cores of the CI machine cost each other half
+# their CPU time again in shared caches and memory (the tone deck at tt takes
+# 1.72 s a clock period alone, 2.0 s with six at once, 2.56 s with eight), so
+# a machine of more than four cores runs three quarters of them at once.
+CORES        := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell if [ $(CORES) -gt 4 ]; then echo $$(( $(CORES) * 3 / 4 )); else echo $(CORES); fi)
+
 signoff: deps $(GDS) build/scnet_extracted.txt
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

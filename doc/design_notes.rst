@@ -5,8 +5,9 @@ sigzbp design notes
 Each note records a failure met while the circuit was designed, with its
 cause and its fix. Figures name the run that made them. Notes 1 to 11 come
 from the first circuit, notes 12 to 21 from closing the corners and drawing
-the OTA, notes 22 to 25 from the real-number model, and notes 26 on from
-drawing the switched-capacitor network.
+the OTA, notes 22 to 25 from the real-number model, notes 26 to 30 from
+drawing the switched-capacitor network, and notes 31 to 33 from cutting the
+cost of the simulations.
 
 1. Damping lost with the usual phase assignment
 ===============================================
@@ -531,3 +532,189 @@ before the OTA's sinks were widened, while the model bench's block run reads
 74.5 dB at tt. With 74.5 dB the same drawn ratios predict 50.031 kHz and
 6.423. The script now corrects for 74.5 dB.
 
+
+31. Channel transients over their CPU budget
+============================================
+
+With the extracted OTAs and network a sign-off run took 2927 s on eight
+cores and 221 minutes of CPU (clean-clone CI of commit 79baf63), and a clock
+period of the tone bench 2.62 s. On the 2 GHz machine of these runs the same
+tone deck at tt takes @@BEFORE_TT s a period alone (``make profile`` on the
+circuits of 79baf63). The devices' load takes 78% of the time, so the cost
+is the number of Newton iterations.
+
+The first 60 us of the tone deck at tt were run with ngspice's counters
+(``rusage all``) under each set of options below. The counts do not depend
+on the machine's load. Every set uses gear, reltol 1e-3 and KLU unless it
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Step ceiling
+     - Iterations
+     - Accepted
+     - Rejected
+   * - reltol 1e-4 (the accuracy reference)
+     - 20 ns
+     - 91039
+     - 18619
+     - 6670
+   * - none added (first sign-off)
+     - 20 ns
+     - 44288
+     - 8671
+     - 2605
+   * - none added
+     - none (10 ns from tstep)
+     - 50177
+     - 11496
+     - 2625
+   * - trtol 15, chgtol 1e-13
+     - 20 ns
+     - 22065
+     - 4854
+     - 833
+   * - method trap, trtol 15, chgtol 1e-13
+     - 20 ns
+     - 17205
+     - 4140
+     - 198
+   * - chgtol 1e-12
+     - 20 ns
+     - 13907
+     - 3944
+     - 105
+   * - trtol 15, chgtol 1e-12 (chosen)
+     - 20 ns
+     - 12667
+     - 3741
+     - 49
+   * - trtol 30, chgtol 1e-12
+     - 20 ns
+     - 11933
+     - 3641
+     - 1
+   * - trtol 15, chgtol 1e-11
+     - 20 ns
+     - 11428
+     - 3541
+     - 1
+   * - trtol 15, chgtol 1e-12
+     - 50 ns
+     - 9265
+     - 2052
+     - 49
+   * - trtol 15, chgtol 1e-12
+     - 100 ns
+     - 8488
+     - 1562
+     - 50
+   * - trtol 15, chgtol 1e-12
+     - 200 ns
+     - 8006
+     - 1326
+     - 53
+
+The step ceiling of the decks (20 ns) holds OTA2's settling in each phase.
+Its time constant is 85 to 120 ns, and gear's second order decays a step of
+h = tau by 0.45 against e^-1 = 0.37, so after eight steps the numerical
+settling error is about five times the true one. The k6 branch carries it
+into Q about five-fold. A ring-down at ss_cold with the first sign-off's
+options and a 100 ns ceiling read fo 49.918 kHz and Q 6.453 against 49.820
+kHz and 6.494 with 20 ns, and a 50 ns ceiling with the chosen trtol and
+chgtol 49.841 kHz and 6.487 (120 us runs). With the ceiling holding the
+settling, the truncation error only governs the edges, and trtol 15 with
+chgtol 1e-12 cut the iterations 3.5 times. The ring-down screen below was
+run to 120 us on the composed decks of the first sign-off with only the
+options changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (20 ns ceiling)
+     - fo tt (kHz)
+     - Q tt
+     - fo ss_cold (kHz)
+     - Q ss_cold
+   * - reltol 1e-4 (reference)
+     - 50.0121
+     - 6.4226
+     - 49.8195
+     - 6.4937
+   * - first sign-off
+     - 50.0116
+     - 6.4229
+     - 49.8200
+     - 6.4935
+   * - trtol 15, chgtol 1e-12 (chosen)
+     - 50.0109
+     - 6.4226
+     - 49.8167
+     - 6.4940
+   * - trtol 15, chgtol 1e-12, bypass
+     - 50.0921
+     - 6.4329
+     - 49.8641
+     - 6.5098
+   * - trtol 15, chgtol 1e-11
+     - 50.0108
+     - 6.4227
+     - 49.8181
+     - 6.4943
+   * - trtol 30, chgtol 1e-12
+     - 50.0109
+     - 6.4227
+     - 49.8157
+     - 6.4950
+
+Device bypass (``.option bypass=1``) saves 15 to 19% of the CPU at the same
+iterations, but it moves fo by 0.16% at tt and 0.09% at ss_cold, past the
+0.05% tolerance, so it is kept out. chgtol 1e-11 and trtol 30 read as close
+to the reference as the chosen set for 10% and 6% fewer iterations. They are
+kept out because chgtol 1e-11 leaves even the integrating capacitors without
+truncation control and nothing but the ceiling holds the edges. A ceiling
+of 50 ns or more is kept out for the settling error above. Method trap read
+fo 0.04% and Q 0.2% off at tt in a single run.
+
+The accuracy record of the chosen options (``make accuracy``, on commit
+@@COMMIT) is below. Each row is the reference's figure and the difference of
+the first sign-off's options and of the chosen ones from it.
+
+@@ACCURACY
+
+32. Bench windows longer than their fits need
+=============================================
+
+The ring-down, tone, channel and supply fits model the filter's own ring, so
+their records can end sooner. Each record of the first sign-off's options,
+run at full length, was fitted again cut short at its end, with its start
+kept 10 clock periods from the run's start (5 after pd falls).
+
+@@WINDOWS
+
+The ring-down now ends at 120 us, the tone at 300 us, the channel at 160 us
+and each supply run at 160 us, so the channel benches of one corner take
+@@PERIODS clock periods in place of @@PERIODS_BEFORE.
+
+The tone keeps 300 us because its HD3 moves with the window's end. Fitted
+over the last 100 us of a 410 us run, where the ring has decayed, the third
+harmonic reads -78.7 dBc at tt and -69.5 dBc at ss_cold, against -80.5 and
+-70.6 dBc from the whole record with the ring in the fit. The start-up
+transient makes distortion products of its own, which the linear ring term
+does not model, so a record with more of the start reads the harmonic low.
+A 300 us end moves HD3 by 0.7 dB at tt and 0.4 dB at ss_cold, a 220 us end
+by 1.8 and 1.2 dB. The signed-off HD3 figures are therefore 1 to 2 dB better
+than the steady state, which the margin to -55 dBc covers. This stands in
+the open items as ``hd3_window``.
+
+33. Runs stopped at 30 minutes
+==============================
+
+The sign-off stops a run after 30 minutes of wall time. When more runs than
+cores shared the machine, tone and channel runs of the first sign-off's
+options went past that and ended without a record. A tone run at the
+reference's reltol 1e-4 takes about @@REFTONE minutes of CPU alone, so the
+accuracy configuration (``signoff/outside/sigzbp_accuracy.toml``) raises the
+sign-off's patience to four. In CI the longest run now takes @@CI_LONGEST.

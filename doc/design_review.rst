@@ -407,3 +407,51 @@ other changes.
        fewer columns would save about 0.027 mm2. Listed with ``scnet_area``.
      - The datasheet's area table, and the macro's bounding box once it is
        drawn.
+
+8. Review of the drawn network's landing
+========================================
+
+The landing of the drawn network was reviewed by reading its netlist, layout
+script, ratio bench, wiring table, open items and configurations, by a clean
+CI run, by ring-down and tone runs at three crossings of the ranges and by a
+profile of 60 us of the tone deck with ngspice's counters. Its findings are
+below. DN2 and DN3 belong to the macro, which repacks the network.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DN1
+     - major
+     - CI took 2927 s and 3487 s on eight cores and 221 minutes of CPU, and a
+       clock period of the tone bench 2.62 s of CPU against 1.0 s. On a
+       machine with two cores the same work runs past the 120 minutes that
+       a CI run may take, before the modes and the macro add their runs.
+     - Transient options chosen against a reltol 1e-4 reference (trtol 15,
+       chgtol 1e-12, the 20 ns step ceiling kept), windows cut to what the
+       fits need, and the start of each fit counted in clock periods
+       (design notes 31 and 32).
+     - ``make profile`` before and after, ``make accuracy`` with its record
+       in design note 31, and the CI wall time and total CPU in the README.
+       @@DN1
+   * - DN2
+     - minor
+     - The drawn network is 0.174 mm2 against 0.09 mm2, and the leaves add
+       up to 0.223 mm2 against 0.18 mm2 for the whole macro.
+     - The macro repacks the network: the centre row's units share columns,
+       and switch rows and channels take at most a quarter of its height.
+       The plan's budgets are now 0.13 mm2 and 0.24 mm2.
+     - Not run yet. Listed as ``scnet_area``, for the macro.
+   * - DN3
+     - minor
+     - The extracted capacitance of s1p and s2p outside their own branches
+       is 122 and 96 fF against 80 fF, 111 and 83 fF of it to ground from
+       the met4 lanes over the dummies and the inner ring.
+     - The repack keeps each top-plate lane over its own column. Where that
+       does not bring the figure under budget it stays listed.
+     - Not run yet. Listed as ``scnet_summing_wiring``, for the macro.
