@@ -177,7 +177,7 @@ ahead of the channel must attenuate such interference.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow process, high
 R and C) and ff_hot (1.98 V, 85 C, fast process, low R and C). The figures of
 sections 5.2 and 5.3 come from ``signoff run signoff/sigzbp.toml``, run by
-``.ci/run`` on a clean clone of commit 2ad2a68, unless a row names another
+``.ci/run`` on a clean clone of commit eb685bf, unless a row names another
 run. Supply rejection takes four fixed-seed mismatch samples at each corner,
 and the table gives the worst.
 
@@ -198,8 +198,8 @@ limit. Every binding row is met.
      - Unit
    * - Carrier gain, sensor model to ADC load
      - 11.5 to 12.5
-     - 11.97
      - 11.96
+     - 11.97
      - 12.01
      - dB
    * - Centre frequency, ring-down fit
@@ -216,20 +216,20 @@ limit. Every binding row is met.
      -
    * - Passband gain at 50 kHz
      - 11.5 to 12.5
-     - 11.98
+     - 11.97
      - 11.99
      - 12.02
      - dB
    * - HD3 at 200 mVpp differential
      - at most -55
-     - -80.3
-     - -71.8
-     - -89.0
+     - -80.9
+     - -72.3
+     - -90.3
      - dBc
    * - Supply rejection, 20 mV at 50 kHz, worst of 4 samples
      - at least 40 (stretch 55)
-     - 63.9
-     - 62.7
+     - 64.4
+     - 64.0
      - 64.1
      - dB
    * - Input-referred noise, 40 to 60 kHz, estimate
@@ -264,9 +264,9 @@ limit. Every binding row is met.
      - uA
    * - Model centre frequency against transistors
      - at most 1
-     - 0.007
-     - 0.343
-     - 0.005
+     - 0.008
+     - 0.350
+     - 0.001
      - %
 
 The supply current at ss_cold and ff_hot comes from ``signoff sim
@@ -488,24 +488,24 @@ the model bench of the sign-off run of section 5.2.
      - ss_cold
      - ff_hot
    * - fo, transistors (kHz)
-     - 50.012
-     - 49.821
-     - 50.028
+     - 50.011
+     - 49.817
+     - 50.026
    * - fo, model (kHz)
      - 50.015
      - 49.991
      - 50.026
    * - fo error (%)
-     - 0.007
-     - 0.343
-     - 0.005
+     - 0.008
+     - 0.350
+     - 0.001
    * - Q, transistors
      - 6.423
      - 6.494
      - 6.423
    * - Q, model
      - 6.419
-     - 6.423
+     - 6.424
      - 6.421
    * - OTA DC gain at vcm (dB)
      - 74.5
@@ -532,7 +532,7 @@ the model bench of the sign-off run of section 5.2.
      - 418
      - 354
 
-At ss_cold the transistors ring 0.34% lower than the model. The model's
+At ss_cold the transistors ring 0.35% lower than the model. The model's
 single-pole settling leaves out the transmission gates' resistance, which is
 highest at ss_cold.
 
@@ -857,8 +857,13 @@ nothing, and the others are the project's own, so the sign-off of
        4a52789, schematic). Reaching it would take about 1.9 times the
        capacitance, worked from the kT/C and OTA terms and not run.
    * - cpu_budget
-     - A whole-channel transient costs about 1.6 s of CPU a clock period
-       against the 1.0 s that the plan budgets.
+     - A whole-channel transient costs 1.72 s of CPU a clock period alone on
+       the 2 GHz machine of CI, against the 1.0 s that the plan budgets
+       (tone bench at tt, design note 31).
+   * - hd3_window
+     - The tone bench's HD3 reads 1 to 2 dB better than the steady state,
+       because the start-up transient's own distortion lowers the fitted
+       harmonic (design note 32).
    * - crossing_ota_gain
      - The drawn OTA's gain at swing is 41.1 dB at ff, 85 C and 1.62 V with
        low R and C (section 5.6). No attempt at a fix has been made.

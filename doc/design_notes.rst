@@ -539,9 +539,207 @@ before the OTA's sinks were widened, while the model bench's block run reads
 With the extracted OTAs and network a sign-off run took 2927 s on eight
 cores and 221 minutes of CPU (clean-clone CI of commit 79baf63), and a clock
 period of the tone bench 2.62 s. On the 2 GHz machine of these runs the same
-tone deck at tt takes @@BEFORE_TT s a period alone (``make profile`` on the
-circuits of 79baf63). The devices' load takes 78% of the time, so the cost
-is the number of Newton iterations.
+tone deck at tt (300 us) takes 6.03 s a period alone. The devices' load
+takes 78% of the time, so the cost is the number of Newton iterations.
+
+Every bench of every configuration was profiled at tt with ngspice's
+counters, each deck that the sign-off composed run again by
+``python -m sigzbp.cost``. Before is the decks of commit 79baf63, composed
+by ``signoff sim``, after is the decks of the clean-clone CI of commit
+eb685bf, as ``make profile`` reruns them. Each side takes one supply
+sample. The CPU column was taken with eight to twelve simulations sharing the eight
+cores, so it holds only to compare rows. Timepoints and iterations do not depend on the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Runs
+     - Periods
+     - CPU (s)
+     - Accepted
+     - Rejected
+     - Iterations
+   * - channel, before
+     - 1
+     - 205
+     - 1680
+     - 64284
+     - 20532
+     - 336966
+   * - channel, after
+     - 1
+     - 80
+     - 206
+     - 9996
+     - 149
+     - 34850
+   * - ringdown, before
+     - 1
+     - 106
+     - 963
+     - 32819
+     - 10298
+     - 171939
+   * - ringdown, after
+     - 1
+     - 60
+     - 144
+     - 7488
+     - 109
+     - 26420
+   * - supply, before
+     - 1
+     - 200
+     - 1638
+     - 63566
+     - 21173
+     - 337324
+   * - supply, after
+     - 1
+     - 160
+     - 321
+     - 20031
+     - 299
+     - 68781
+   * - tone, before
+     - 1
+     - 205
+     - 1736
+     - 64554
+     - 20572
+     - 340638
+   * - tone, after
+     - 1
+     - 150
+     - 326
+     - 18792
+     - 289
+     - 67178
+   * - clkgen, before
+     - 1
+     - 6
+     - 110
+     - 62876
+     - 329
+     - 129788
+   * - current, before
+     - 1
+     - 60
+     - 347
+     - 14250
+     - 3710
+     - 66714
+   * - current, after
+     - 1
+     - 60
+     - 134
+     - 7336
+     - 69
+     - 22063
+   * - model (model_blocks), before
+     - 1
+     - -
+     - 22
+     - -
+     - -
+     - -
+   * - model (model_blocks), after
+     - 1
+     - -
+     - 30
+     - -
+     - -
+     - -
+   * - model (ringdown), before
+     - 1
+     - 106
+     - 738
+     - 32819
+     - 10298
+     - 171939
+   * - model (ringdown), after
+     - 1
+     - 60
+     - 160
+     - 7488
+     - 109
+     - 26420
+   * - noise, before
+     - 1
+     - -
+     - 51
+     - -
+     - -
+     - -
+   * - noise, after
+     - 1
+     - -
+     - 108
+     - -
+     - -
+     - -
+   * - stability, before
+     - 1
+     - -
+     - 44
+     - -
+     - -
+     - -
+   * - stability, after
+     - 1
+     - -
+     - 77
+     - -
+     - -
+     - -
+   * - startup, before
+     - 1
+     - -
+     - 2
+     - 3820
+     - 36
+     - 8385
+   * - startup, after
+     - 1
+     - -
+     - 1
+     - 3752
+     - 7
+     - 8058
+   * - ratio, before
+     - 1
+     - 7
+     - 7
+     - 5942
+     - 426
+     - 16814
+   * - ratio, after
+     - 1
+     - 7
+     - 15
+     - 5942
+     - 426
+     - 16814
+   * - ota_gain, before
+     - 1
+     - -
+     - 3
+     - -
+     - -
+     - -
+   * - ota_gain, after
+     - 1
+     - -
+     - 3
+     - -
+     - -
+     - -
+
+The clock generator's bench feeds no row of the channel, so the sign-off
+does not run it and it has no after. The AC benches (noise, stability and
+the OTA's gain) print no transient counters; their CPU rose with the load
+they shared, not with any change of theirs.
 
 The first 60 us of the tone deck at tt were run with ngspice's counters
 (``rusage all``) under each set of options below. The counts do not depend
@@ -674,47 +872,289 @@ iterations, but it moves fo by 0.16% at tt and 0.09% at ss_cold, past the
 0.05% tolerance, so it is kept out. chgtol 1e-11 and trtol 30 read as close
 to the reference as the chosen set for 10% and 6% fewer iterations. They are
 kept out because chgtol 1e-11 leaves even the integrating capacitors without
-truncation control and nothing but the ceiling holds the edges. A ceiling
-of 50 ns or more is kept out for the settling error above. Method trap read
-fo 0.04% and Q 0.2% off at tt in a single run.
+truncation control, and trtol 30 loosens the control of the clock edges
+further, while the record covers two of the three corners. A ceiling of
+50 ns or more is kept out for the settling error above. Method trap was not
+run again here. The ring-down made at review with trap, trtol 15 and chgtol
+1e-13 read fo 0.04% and Q 0.2% below the first sign-off's options at tt.
 
-The accuracy record of the chosen options (``make accuracy``, on commit
-@@COMMIT) is below. Each row is the reference's figure and the difference of
-the first sign-off's options and of the chosen ones from it.
+``make accuracy`` ran on the decks and options of commit 8d65a64, with two
+mismatch samples of the supply bench at each corner. Every row of the first
+sign-off's options and of the chosen ones lay within its tolerance of the
+reference except one. Rejection at ss_cold, sample 1, read 62.94 dB at the
+reference, 62.73 dB at the first sign-off's options and 65.23 dB at the
+chosen ones, 2.3 dB off. The supply fit's free ring had settled on the
+search's Q limit of 12 in all three (44.9 kHz in the first two, 53.3 kHz in
+the third), drawn there by 20 uV of the record that is neither the leak nor
+the filter's ring. With the ring held at the one that the signal fit finds,
+which is the filter's own, the three leaks read 50.25, 50.01 and 50.00 uV.
+The options had not moved the leak, only the fit, so the fit was mended at
+its cause (design review AR2) rather than the supply bench kept at the
+slower options. The record below takes the supply rows again with the
+mended post, on the same records. Each row gives the reference's figure and
+the difference from it of the first sign-off's options and of the chosen
+ones. The network's ratio bench ran at reltol 1e-5 in the first sign-off as
+now, so its rows compare the chosen options alone.
 
-@@ACCURACY
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Reference
+     - First sign-off
+     - Chosen
+     - Tolerance
+   * - fo (kHz)
+     - ss_cold
+     - 49.8195
+     - +0.0010 %
+     - -0.0056 %
+     - 0.05 %
+   * - fo (kHz)
+     - tt
+     - 50.0121
+     - -0.0010 %
+     - -0.0024 %
+     - 0.05 %
+   * - carrier gain (dB)
+     - ss_cold
+     - 11.963
+     - -0.0004 dB
+     - +0.0030 dB
+     - 0.02 dB
+   * - carrier gain (dB)
+     - tt
+     - 11.9614
+     - +0.0035 dB
+     - +0.0021 dB
+     - 0.02 dB
+   * - gain (dB)
+     - ss_cold
+     - 11.9882
+     - +0.0002 dB
+     - +0.0059 dB
+     - 0.02 dB
+   * - gain (dB)
+     - tt
+     - 11.9645
+     - +0.0110 dB
+     - +0.0067 dB
+     - 0.02 dB
+   * - HD3 (dBc)
+     - ss_cold
+     - -72.5209
+     - +0.0429 dB
+     - +0.2659 dB
+     - 2 dB
+   * - HD3 (dBc)
+     - tt
+     - -80.7741
+     - +0.1359 dB
+     - -0.1437 dB
+     - 2 dB
+   * - Q
+     - ss_cold
+     - 6.49373
+     - -0.0035 %
+     - +0.0042 %
+     - 0.5 %
+   * - Q
+     - tt
+     - 6.42263
+     - +0.0042 %
+     - -0.0006 %
+     - 0.5 %
+   * - rejection (dB)
+     - ss_cold sample 1
+     - 63.9741
+     - +0.0471 dB
+     - +0.0508 dB
+     - 1 dB
+   * - rejection (dB)
+     - ss_cold sample 2
+     - 66.3567
+     - +0.1236 dB
+     - +0.0900 dB
+     - 1 dB
+   * - rejection (dB)
+     - tt sample 1
+     - 64.1708
+     - +0.0450 dB
+     - +0.1906 dB
+     - 1 dB
+   * - rejection (dB)
+     - tt sample 2
+     - 65.0155
+     - +0.5794 dB
+     - +0.3559 dB
+     - 1 dB
+   * - ratio error (%)
+     - ss_cold
+     - 0.06863
+     - same as chosen
+     - +0.0001 pp
+     - 0.01 pp
+   * - ratio error (%)
+     - tt
+     - 0.06907
+     - same as chosen
+     - -0.0017 pp
+     - 0.01 pp
+   * - ratio p-n (%)
+     - ss_cold
+     - 0.002311
+     - same as chosen
+     - +0.0000 pp
+     - 0.01 pp
+   * - ratio p-n (%)
+     - tt
+     - 0.005767
+     - same as chosen
+     - -0.0006 pp
+     - 0.01 pp
+
+The tone's 300 us record, alone on the machine, takes 258 s of CPU at the
+chosen options, 1.72 s a clock period, against 6.03 s at the first
+sign-off's options (``python -m sigzbp.cost`` on the composed decks of the
+accuracy runs). The 1.0 s budget is missed and stands in the open items as
+``cpu_budget``: 448 Newton iterations a period remain at 3.8 ms each.
 
 32. Bench windows longer than their fits need
 =============================================
 
 The ring-down, tone, channel and supply fits model the filter's own ring, so
 their records can end sooner. Each record of the first sign-off's options,
-run at full length, was fitted again cut short at its end, with its start
-kept 10 clock periods from the run's start (5 after pd falls).
+run at full length at tt and ss_cold (one supply sample), was fitted again
+cut short at its end, with its start kept 10 clock periods from the run's
+start (5 after pd falls). The supply rows use the held-ring fit.
 
-@@WINDOWS
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Corner
+     - Old end
+     - New end
+     - Difference
+   * - ringdown
+     - fo (kHz)
+     - tt
+     - 50.0116 at 212 us
+     - 50.0116 at 120 us
+     - +0.0000 %
+   * - ringdown
+     - Q
+     - tt
+     - 6.42294 at 212 us
+     - 6.4229 at 120 us
+     - -0.0006 %
+   * - ringdown
+     - fo (kHz)
+     - ss_cold
+     - 49.8205 at 212 us
+     - 49.82 at 120 us
+     - -0.0010 %
+   * - ringdown
+     - Q
+     - ss_cold
+     - 6.49376 at 212 us
+     - 6.4935 at 120 us
+     - -0.0040 %
+   * - tone
+     - gain (dB)
+     - tt
+     - 11.9764 at 410 us
+     - 11.9755 at 300 us
+     - -0.0009 dB
+   * - tone
+     - HD3 (dBc)
+     - tt
+     - -80.2769 at 410 us
+     - -80.6382 at 300 us
+     - -0.3613 dB
+   * - tone
+     - gain (dB)
+     - ss_cold
+     - 11.989 at 410 us
+     - 11.9884 at 300 us
+     - -0.0005 dB
+   * - tone
+     - HD3 (dBc)
+     - ss_cold
+     - -71.8229 at 410 us
+     - -72.478 at 300 us
+     - -0.6551 dB
+   * - channel
+     - carrier gain (dB)
+     - tt
+     - 11.9659 at 410 us
+     - 11.9649 at 160 us
+     - -0.0010 dB
+   * - channel
+     - carrier gain (dB)
+     - ss_cold
+     - 11.9625 at 410 us
+     - 11.9626 at 160 us
+     - +0.0001 dB
+   * - supply
+     - rejection (dB)
+     - tt sample 1
+     - 64.1515 at 200 us
+     - 64.2158 at 160 us
+     - +0.0643 dB
+   * - supply
+     - rejection (dB)
+     - ss_cold sample 1
+     - 63.0634 at 200 us
+     - 64.0212 at 160 us
+     - +0.9578 dB
+
+The supply record at ss_cold converges slowest. Its 160 us end reads sample
+1 0.96 dB above the 200 us end, inside the 1 dB tolerance but close to it,
+and on the high side. A 140 us end would move it by about 1.9 dB (accuracy
+records cut short), so 160 us stays, and the case stands in the open items
+as ``supply_window``.
 
 The ring-down now ends at 120 us, the tone at 300 us, the channel at 160 us
 and each supply run at 160 us, so the channel benches of one corner take
-@@PERIODS clock periods in place of @@PERIODS_BEFORE.
+990 clock periods in place of 1422 (the ring-down twice, once in the model
+bench, and eight supply runs for four mismatch samples).
 
 The tone keeps 300 us because its HD3 moves with the window's end. Fitted
 over the last 100 us of a 410 us run, where the ring has decayed, the third
 harmonic reads -78.7 dBc at tt and -69.5 dBc at ss_cold, against -80.5 and
--70.6 dBc from the whole record with the ring in the fit. The start-up
-transient makes distortion products of its own, which the linear ring term
-does not model, so a record with more of the start reads the harmonic low.
-A 300 us end moves HD3 by 0.7 dB at tt and 0.4 dB at ss_cold, a 220 us end
-by 1.8 and 1.2 dB. The signed-off HD3 figures are therefore 1 to 2 dB better
+-70.6 dBc from the whole record with the ring in the fit (records at trtol
+15, chgtol 1e-12 and a 100 ns ceiling). The start-up transient makes
+distortion products of its own, which the linear ring term does not model,
+so a record with more of the start reads the harmonic low. A 300 us end
+moves HD3 by 0.36 dB at tt and 0.66 dB at ss_cold (table above), and a
+shorter one further, by 0.3 to 0.5 dB more at 260 us on the accuracy
+records. The signed-off HD3 figures are therefore 1 to 2 dB better
 than the steady state, which the margin to -55 dBc covers. This stands in
 the open items as ``hd3_window``.
 
-33. Runs stopped at 30 minutes
-==============================
+33. Runs stopped at 30 minutes, and CPU lost to contention
+==========================================================
 
 The sign-off stops a run after 30 minutes of wall time. When more runs than
 cores shared the machine, tone and channel runs of the first sign-off's
 options went past that and ended without a record. A tone run at the
-reference's reltol 1e-4 takes about @@REFTONE minutes of CPU alone, so the
-accuracy configuration (``signoff/outside/sigzbp_accuracy.toml``) raises the
-sign-off's patience to four. In CI the longest run now takes @@CI_LONGEST.
+reference's reltol 1e-4 costs about 22 s of CPU a clock period (a 60-period
+reference ring-down took 1345 s with the machine shared), so a 150-period
+tone run takes close to an hour. The accuracy configuration
+(``signoff/outside/sigzbp_accuracy.toml``) raises the sign-off's patience to
+four for it.
+
+The first clean-clone CI with the chosen options and windows (commit
+1e44390) took 24.2 minutes but 158.4 minutes of CPU, over the 150 of the
+plan. Its tone run at tt took 480 s against 258 s alone. Copies of the same
+deck run side by side took 1.72 s of CPU a clock period alone, 2.0 s six at
+a time and 2.56 s eight at a time, so eight simulations on the eight cores
+cost each other half their CPU again in the shared caches and memory.
+``make signoff`` therefore runs three quarters of the cores' simulations at
+once on a machine of more than four cores, and all of them on a smaller one.
+The clean-clone CI of commit eb685bf, six at a time, took 23.6 minutes and
+126.5 minutes of CPU, with every figure of its values.csv equal to those of
+commit 1e44390.

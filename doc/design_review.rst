@@ -433,12 +433,16 @@ below. DN2 and DN3 belong to the macro, which repacks the network.
        machine with two cores the same work runs past the 120 minutes that
        a CI run may take, before the modes and the macro add their runs.
      - Transient options chosen against a reltol 1e-4 reference (trtol 15,
-       chgtol 1e-12, the 20 ns step ceiling kept), windows cut to what the
-       fits need, and the start of each fit counted in clock periods
-       (design notes 31 and 32).
-     - ``make profile`` before and after, ``make accuracy`` with its record
-       in design note 31, and the CI wall time and total CPU in the README.
-       @@DN1
+       chgtol 1e-12, the 20 ns step ceiling kept), records cut to what the
+       fits need with the start of each fit counted in clock periods, the
+       supply fit's ring held at the filter's ring, and six simulations at
+       once on the eight cores (design notes 31 to 33).
+     - The profile of every bench at tt before and after
+       (``python -m sigzbp.cost``), ``make accuracy`` with its record
+       in design note 31, and the CI wall time and total CPU in the README:
+       23.6 minutes on eight cores and 126.5 minutes of CPU for the
+       clean-clone CI of commit eb685bf. A clock period still costs 1.72 s
+       of CPU alone against 1.0 s, listed as ``cpu_budget``.
    * - DN2
      - minor
      - The drawn network is 0.174 mm2 against 0.09 mm2, and the leaves add
