@@ -12,9 +12,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure
+from . import measure, records, switched
 
-PERIOD_S = 2e-6
+PERIOD_S = 1 / records.RATE_HZ
 ANALYSIS = re.compile(r"(?i)^\s*(tran|ac|noise|op|dc|run)\b")
 COUNTS = {
     "iterations": ("Transient iterations", "Total iterations"),
@@ -77,11 +77,11 @@ def simulated_time(text):
 
 
 def spice_number(word):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"(?i)([-+0-9.e]+)(meg|[fpnumkg])?s?", word)
-    if not match:
-        raise measure.MeasureError(f"{word!r} is not a SPICE number")
-    return float(match[1]) * scale.get((match[2] or "").lower(), 1.0)
+    """A SPICE number, with or without its unit of seconds."""
+    try:
+        return switched.spice_number(re.sub(r"(?i)s$", "", word))
+    except ValueError:
+        raise measure.MeasureError(f"{word!r} is not a SPICE number") from None
 
 
 def counters(log):
