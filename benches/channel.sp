@@ -32,7 +32,7 @@ cdl_n el_n sense_n 20n
 rinp sense_p inp 1k
 rinn sense_n inn 1k
 
-xdut vdd 0 pd clk inp inn outp outn smp sigzbp
+xdut vdd 0 pd hf clk inp inn outp outn smp sigzbp
 .include wires.inc
 xadc vdd 0 smp outp outn adcp adcn adc_load
 

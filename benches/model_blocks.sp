@@ -12,7 +12,7 @@ vsup vdd 0 {vdd}
 vpd  pd  0 0
 vhi  hi  0 {vdd}
 
-xref vdd 0 pd ib ibs vcm sigzbp_ref
+xref vdd 0 pd 0 ib ibs vcm sigzbp_ref
 
 xota vdd 0 pd ib gp gn op on vcm hi 0 0 hi sigzbp_ota
 

@@ -12,7 +12,7 @@ vsup vdd 0 {vdd}
 vpd  pd  0 0
 vhi  hi  0 {vdd}
 
-xref vdd 0 pd ib ibs vcm sigzbp_ref
+xref vdd 0 pd 0 ib ibs vcm sigzbp_ref
 xibs ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xota vdd 0 pd ib gp gn op on vcm hi 0 0 hi sigzbp_ota

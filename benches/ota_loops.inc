@@ -27,7 +27,7 @@ vhi  hi  0 {vdd}
 
 * reference, one for each configuration so the common-mode runs stay apart
 vidd1 vdd  vdd1 0
-xref1 vdd1 0 pd ib1 ibs1 vcm1 sigzbp_ref
+xref1 vdd1 0 pd 0 ib1 ibs1 vcm1 sigzbp_ref
 xibs1 ibs1 ibs1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 x1 vdd1 0 pd ib1 g1p g1n o1p o1n vcm1 hi 0 0 hi sigzbp_ota
@@ -77,7 +77,7 @@ icn1 0 o1n dc 0 ac 0
 
 * reference, one for each configuration so the common-mode runs stay apart
 vidd2 vdd  vdd2 0
-xref2 vdd2 0 pd ib2 ibs2 vcm2 sigzbp_ref
+xref2 vdd2 0 pd 0 ib2 ibs2 vcm2 sigzbp_ref
 xibs2 ibs2 ibs2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 x2 vdd2 0 pd ib2 g2p g2n o2p o2n vcm2 0 hi hi 0 sigzbp_ota
@@ -125,7 +125,7 @@ icn2 0 o2n dc 0 ac 0
 
 * reference, one for each configuration so the common-mode runs stay apart
 vidd3 vdd  vdd3 0
-xref3 vdd3 0 pd ib3 ibs3 vcm3 sigzbp_ref
+xref3 vdd3 0 pd 0 ib3 ibs3 vcm3 sigzbp_ref
 xibs3 ibs3 ibs3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 x3 vdd3 0 pd ib3 g3p g3n o3p o3n vcm3 hi 0 0 hi sigzbp_ota
@@ -175,7 +175,7 @@ icn3 0 o3n dc 0 ac 0
 
 * reference, one for each configuration so the common-mode runs stay apart
 vidd4 vdd  vdd4 0
-xref4 vdd4 0 pd ib4 ibs4 vcm4 sigzbp_ref
+xref4 vdd4 0 pd 0 ib4 ibs4 vcm4 sigzbp_ref
 xibs4 ibs4 ibs4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 x4 vdd4 0 pd ib4 g4p g4n o4p o4n vcm4 0 hi hi 0 sigzbp_ota
@@ -221,7 +221,7 @@ icn4 0 o4n dc 0 ac 0
 
 * reference, one for each configuration so the common-mode runs stay apart
 vidd5 vdd  vdd5 0
-xref5 vdd5 0 pd ib5 ibs5 vcm5 sigzbp_ref
+xref5 vdd5 0 pd 0 ib5 ibs5 vcm5 sigzbp_ref
 xibs5 ibs5 ibs5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 x5 vdd5 0 pd ib5 g5p g5n o5p o5n vcm5 hi 0 0 hi sigzbp_ota

@@ -10,12 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from sigzbp import measure, records  # noqa: E402
 
-QUIET_S = 64e-6   # the burst ends at 60 us
+QUIET_PERIODS = 32   # the burst ends 30 periods into the run
 
 
 def main():
-    got = records.samples(records.folder() / "ringdown.dat", after=QUIET_S, input_name=None)
-    ring = measure.ringdown(got.output, records.RATE_HZ)
+    mode = records.mode()
+    got = records.samples(records.folder() / "ringdown.dat", after=mode.periods(QUIET_PERIODS), input_name=None, mode=mode)
+    ring = measure.ringdown(got.output, mode.clock_hz)
     records.figure("fo_khz", ring.natural_hz / 1e3)
     records.figure("q", ring.quality)
     records.figure("damped_khz", ring.damped_hz / 1e3)

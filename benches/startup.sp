@@ -14,7 +14,7 @@ vground vss   0     0
 vpdsrc  pdsrc 0     pwl(0 0 1.5m 0 1.500005m {vdd} 1.6m {vdd} 1.600005m 0)
 rpd     pdsrc pd    1k
 
-xdut vdd vss pd ib1 ib2 vcm sigzbp_ref
+xdut vdd vss pd vss ib1 ib2 vcm sigzbp_ref
 
 * ------------------------------------------------------------------ OTA input diodes
 vmeas1  ib1   load1 0

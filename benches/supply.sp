@@ -24,7 +24,7 @@ rinn in_n inn 1k
 ikickp xdut.xbq.s1p 0 pulse(0 {kick*c1/2/1u} 12u 1n 1n 1u 1)
 ikickn 0 xdut.xbq.s1n pulse(0 {kick*c1/2/1u} 12u 1n 1n 1u 1)
 
-xdut vdd 0 pd clk inp inn outp outn smp sigzbp
+xdut vdd 0 pd hf clk inp inn outp outn smp sigzbp
 .include wires.inc
 xadc vdd 0 smp outp outn adcp adcn adc_load
 

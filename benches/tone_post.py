@@ -12,15 +12,16 @@ from sigzbp import measure, records  # noqa: E402
 
 
 def main():
-    got = records.samples(records.folder() / "tone.dat", after=records.SETTLE_S)
-    output = measure.tone_with_ring(got.time, got.output, records.TONE_HZ, records.RING, harmonics=3)
-    source = measure.sine_fit(got.time, got.input, records.TONE_HZ)
+    mode = records.mode()
+    got = records.samples(records.folder() / "tone.dat", after=mode.settle_s, mode=mode)
+    output = measure.tone_with_ring(got.time, got.output, mode.tone_hz, mode.ring, harmonics=3)
+    source = measure.sine_fit(got.time, got.input, mode.tone_hz)
     records.figure("gain_db", measure.decibels(output.amplitude / source.amplitude))
     records.figure("hd3_dbc", measure.decibels(output.harmonics[2] / output.amplitude))
     records.figure("out_vpp", 2 * output.amplitude)
 
     # cross-check on the last 100 samples, ten whole cycles
-    tones = measure.fft_tones(got.output[-100:], records.RATE_HZ, records.TONE_HZ)
+    tones = measure.fft_tones(got.output[-100:], mode.clock_hz, mode.tone_hz)
     records.figure("hd3_fft_dbc", measure.decibels(tones[2] / tones[0]))
     records.figure("fit_residual_mv", 1e3 * output.residual)
     records.figure("ring_khz", output.ring.damped_hz / 1e3)

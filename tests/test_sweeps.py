@@ -129,9 +129,10 @@ def test_alias_db_against_its_reference():
 # ------------------------------------------------------------------ tone bench timing
 
 def test_bench_instants_follow_tone_sp():
-    deck = (Path(__file__).resolve().parents[1] / "benches" / "tone.sp").read_text()
-    stop = re.search(r"^tran 10n (\d+)u ", deck, flags=re.M)
-    assert stop and float(stop[1]) * 1e-6 == pytest.approx(sweeps.BENCH_STOP_S)
+    body = (Path(__file__).resolve().parents[1] / "benches" / "tone.inc").read_text()
+    periods = re.search(r"^\.param .*\bperiods=(\d+)\b", body, flags=re.M)
+    assert "tstop={periods/fs}" in body and "fs=" not in (Path(__file__).resolve().parents[1] / "benches" / "tone.sp").read_text()
+    assert periods and float(periods[1]) / RATE == pytest.approx(sweeps.BENCH_STOP_S)
     periods = int((sweeps.BENCH_STOP_S - records.HOLD_S - sweeps.BENCH_FIRST_END_S) * RATE) + 1
     time = sweeps.BENCH_FIRST_END_S + sweeps.SMP_DELAY_S + np.arange(periods) * PERIOD
     kept = time[time > records.SETTLE_S]

@@ -2,6 +2,7 @@
 # records.py             bench records read at the ADC's sampling instants
 # ==============================================================================
 
+import argparse
 import math
 import os
 import re
@@ -25,6 +26,48 @@ START_PERIODS = 5
 RELEASE_S = RELEASE_PERIODS / RATE_HZ
 SETTLE_S = (RELEASE_PERIODS + START_PERIODS) / RATE_HZ
 RING = (49.87e3, 40.8e-6)  # ideal filter's ring, where every tone fit starts its search
+CLOCK_SPREAD = 0.01        # a record's clock may differ this much from its mode's
+
+
+@dataclass(frozen=True)
+class Mode:
+    """A carrier mode: frequencies scale with the clock, times with its period."""
+    clock_hz: float = RATE_HZ
+    start_periods: int = START_PERIODS
+
+    @property
+    def scale(self):
+        return self.clock_hz / RATE_HZ
+
+    @property
+    def tone_hz(self):
+        return TONE_HZ * self.scale
+
+    @property
+    def ring(self):
+        return RING[0] * self.scale, RING[1] / self.scale
+
+    @property
+    def hold_s(self):
+        return HOLD_S / self.scale
+
+    @property
+    def settle_s(self):
+        return (RELEASE_PERIODS + self.start_periods) / self.clock_hz
+
+    def periods(self, count):
+        return count / self.clock_hz
+
+
+def mode(arguments=None):
+    """The mode that a post script's command line names; the 50 kHz carrier's by default."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--clock", type=float, default=RATE_HZ, help="clock of the bench, Hz")
+    parser.add_argument("--start", type=int, default=START_PERIODS, help="periods from pd's release to the fit")
+    options = parser.parse_args(arguments)
+    if not options.clock > 0 or options.start < 0:
+        raise measure.MeasureError(f"no carrier mode at a clock of {options.clock:g} Hz from period {options.start}")
+    return Mode(options.clock, options.start)
 
 
 @dataclass
@@ -45,16 +88,24 @@ def folder():
     return Path(environment("SIGNOFF_DIR"))
 
 
-def samples(path, after, vdd=None, input_name="ind"):
+def samples(path, after, vdd=None, input_name="ind", mode=Mode()):
     """ADC samples after a time, from a wrdata record with smp, adcd and the input."""
     vdd = float(environment("SIGNOFF_VDD")) if vdd is None else vdd
     names = ["smp", "adcd"] + ([input_name] if input_name else [])
     data = measure.read_columns(path, names)
     edges = measure.falling_edges(data["time"], data["smp"], vdd / 2)
-    edges = edges[(edges > after) & (edges + HOLD_S < data["time"][-1])]
+
+    # A deck run at another clock than its post script reads would give
+    # figures scaled by the ratio of the two, so it fails here.
+    if edges.size > 2:
+        period = float(np.median(np.diff(edges)))
+        if abs(period * mode.clock_hz - 1) > CLOCK_SPREAD:
+            raise measure.MeasureError(f"{path} is clocked at {1e-3 / period:.4g} kHz, not {mode.clock_hz * 1e-3:.4g} kHz")
+
+    edges = edges[(edges > after) & (edges + mode.hold_s < data["time"][-1])]
     if edges.size < 16:
         raise measure.MeasureError(f"{path} holds only {edges.size} ADC samples after {after * 1e6:g} us")
-    output = measure.sample(data["time"], data["adcd"], edges + HOLD_S)
+    output = measure.sample(data["time"], data["adcd"], edges + mode.hold_s)
     level = measure.sample(data["time"], data[input_name], edges) if input_name else np.zeros_like(edges)
     return Samples(edges, output, level)
 
