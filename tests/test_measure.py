@@ -329,3 +329,49 @@ def test_rejection_refuses_runs_that_start_apart():
     minus.time = minus.time + PERIOD
     with pytest.raises(measure.MeasureError):
         rejection(plus, minus)
+
+
+# ------------------------------------------------------------------ carrier modes (RV5)
+
+def impulse_response(clock, count):
+    """Ideal biquad's impulse response, y[n] = -b1 y[n-1] - b0 y[n-2], read at the clock."""
+    from sigzbp import design
+
+    target = design.ideal()
+    values = np.zeros(count)
+    values[0], values[1] = 1.0, -target.b1
+    for index in range(2, count):
+        values[index] = -target.b1 * values[index - 1] - target.b0 * values[index - 2]
+    return values
+
+
+@pytest.mark.parametrize("clock, natural, decay", [(50e3, 5.002e3, 408e-6), (500e3, 50.02e3, 40.8e-6), (1e6, 100.04e3, 20.4e-6)])
+def test_ringdown_of_the_ideal_filter_scales_with_the_clock(clock, natural, decay):
+    fitted = measure.ringdown(impulse_response(clock, 60), clock)
+    assert fitted.natural_hz == pytest.approx(natural, rel=2e-4)
+    assert fitted.quality == pytest.approx(6.41, abs=0.005)
+    assert fitted.decay_s == pytest.approx(decay, rel=2e-3)
+
+
+def test_a_mode_scales_frequencies_with_the_clock_and_times_with_its_period():
+    low, high = records.Mode(50e3, 25), records.Mode(1e6)
+    assert low.tone_hz == pytest.approx(5e3) and high.tone_hz == pytest.approx(100e3)
+    assert low.ring == pytest.approx((4.987e3, 408e-6)) and high.ring == pytest.approx((99.74e3, 20.4e-6))
+    assert low.hold_s == pytest.approx(5e-6) and high.hold_s == pytest.approx(0.25e-6)
+    assert low.settle_s == pytest.approx(30 / 50e3) and high.settle_s == pytest.approx(10 / 1e6)
+    assert records.mode(["--clock", "50e3", "--start", "25"]) == low
+    assert records.mode([]) == records.Mode()
+    with pytest.raises(measure.MeasureError):
+        records.mode(["--clock", "-1"])
+    with pytest.raises(SystemExit):
+        records.mode(["--clock", "fast"])
+
+
+def test_a_record_at_another_clock_than_its_mode_fails(tmp_path):
+    time = np.arange(0, 200e-6, 50e-9)
+    smp = np.where((time % 2e-6) < 1e-6, 1.8, 0.0)
+    path = tmp_path / "tone.dat"
+    path.write_text("time smp adcd\n" + "\n".join(f"{t:.9e} {s:.3f} 0.1" for t, s in zip(time, smp)) + "\n")
+    assert records.samples(path, after=0.0, vdd=1.8, input_name=None).time.size > 16
+    with pytest.raises(measure.MeasureError, match="clocked at 500 kHz"):
+        records.samples(path, after=0.0, vdd=1.8, input_name=None, mode=records.Mode(1e6))
