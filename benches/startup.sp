@@ -1,4 +1,4 @@
-* startup.sp   reference start-up from a supply ramp
+* startup.sp   reference start-up from a supply ramp, then hf raised
 ********************************************************************************
 
 .include ../spice/sigzbp_ref.spice
@@ -14,7 +14,13 @@ vground vss   0     0
 vpdsrc  pdsrc 0     pwl(0 0 1.5m 0 1.500005m {vdd} 1.6m {vdd} 1.600005m 0)
 rpd     pdsrc pd    1k
 
-xdut vdd vss pd vss ib1 ib2 vcm sigzbp_ref
+* ------------------------------------------------------------------ hf
+* Raised once the reference has restarted, so the hf units add their share
+* to both outputs.
+vhfsrc  hfsrc 0     pwl(0 0 1.85m 0 1.850005m {vdd})
+rhf     hfsrc hf    1k
+
+xdut vdd vss pd hf ib1 ib2 vcm sigzbp_ref
 
 * ------------------------------------------------------------------ OTA input diodes
 vmeas1  ib1   load1 0
@@ -22,9 +28,10 @@ xload1  load1 load1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4
 vmeas2  ib2   load2 0
 xload2  load2 load2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.tran 0.5u 1.85m
+.tran 0.5u 2m
 
 .control
+set num_threads=1
 run
 
 * after the ramp
@@ -41,6 +48,10 @@ meas tran down_ib1    find i(vmeas1)  at=1.58m
 meas tran again_ib1   find i(vmeas1)  at=1.8m
 meas tran again_ib2   find i(vmeas2)  at=1.8m
 
+* 150 us after hf rises
+meas tran hf_ib1      find i(vmeas1)  at=2m
+meas tran hf_ib2      find i(vmeas2)  at=2m
+
 let iref_ua = ramp_ib1*1e6
 print iref_ua
 let iref_ua = again_ib1*1e6
@@ -49,6 +60,12 @@ let iref2_ua = ramp_ib2*1e6
 print iref2_ua
 let iref2_ua = again_ib2*1e6
 print iref2_ua
+let iref_hf_ua = hf_ib1*1e6
+print iref_hf_ua
+let iref_hf_ua = hf_ib2*1e6
+print iref_hf_ua
+let hf_ratio = hf_ib1/again_ib1
+print hf_ratio
 let vcm_v = ramp_vcm
 print vcm_v
 let idd_ua = -ramp_supply*1e6
