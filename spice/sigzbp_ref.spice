@@ -94,16 +94,4 @@ xmvd  vcm   pd    vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 
 xcv1  vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                       $ 3.6 pF in all, absorbs switch charge kicks
 xcv2  vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* estimated wire loads
-cw_pbias pbias vss 20f
-cw_ngate ngate vss 15f
-cw_vpc   vpc   vss 15f
-cw_vnc   vnc   vss 10f
-cw_x     x     vss 5f
-cw_ib1   ib1   vss 20f
-cw_ib2   ib2   vss 20f
-cw_vcm   vcm   vss 20f
-cw_nv    nv    vss 10f
-cw_dv    dv    vss 5f
-
 .ends sigzbp_ref
