@@ -9,7 +9,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
 OUTSIDE    := signoff/outside/sigzbp_outside.toml
 CROSSINGS  := ss_cold_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv
-GDS        := build/gds/sigzbp_ota.gds build/gds/sigzbp_scnet.gds
+GDS        := build/gds/sigzbp_ota.gds build/gds/sigzbp_scnet.gds build/gds/sigzbp_clkgen.gds
 
 .PHONY: all deps layout channel caps extracted check test signoff ripple reset step crossings mismatch sweeps plots profile accuracy clean
 
@@ -44,10 +44,13 @@ check: deps
 	$(PYTHON) -m pytest -q tests
 
 # layouts and their pictures; the GDS is built, never committed
-layout: $(GDS) doc/sigzbp_ota_layout.png doc/sigzbp_scnet_layout.png
+layout: $(GDS) doc/sigzbp_ota_layout.png doc/sigzbp_scnet_layout.png doc/sigzbp_clkgen_layout.png
 
 build/gds/sigzbp_ota.gds: layout/sigzbp_ota.py
 	$(PYTHON_EXE) layout/sigzbp_ota.py
+
+build/gds/sigzbp_clkgen.gds: layout/sigzbp_clkgen.py
+	$(PYTHON_EXE) layout/sigzbp_clkgen.py
 
 # the network's unit counts come from the design script's capacitor file
 build/gds/sigzbp_scnet.gds: layout/sigzbp_scnet.py spice/sigzbp_caps.spice

@@ -136,50 +136,4 @@ xmp_feedback2_b      feedback2_b       feedback2_slow_b  vdd          vdd sky130
 xmn_feedback2        feedback2         feedback2_b       vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_feedback2        feedback2         feedback2_b       vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ----------------------------------------------------------------- parasitics
-* estimated wire loads
-cw_gate1             gate1             vss 2f
-cw_gate2             gate2             vss 2f
-cw_nor1              nor1              vss 1f
-cw_early1_b          early1_b          vss 1f
-cw_early1            early1            vss 1f
-cw_drive1            drive1            vss 1f
-cw_pass1             pass1             vss 1f
-cw_p1                p1                vss 5f
-cw_p1_b              p1_b              vss 5f
-cw_smp               smp               vss 3f
-cw_delay1_slow_a     delay1_slow_a     vss 1f
-cw_delay1_mid        delay1_mid        vss 1f
-cw_delay1_slow_b     delay1_slow_b     vss 1f
-cw_late1_b           late1_b           vss 1f
-cw_drive1d           drive1d           vss 1f
-cw_pass1d            pass1d            vss 1f
-cw_p1d               p1d               vss 5f
-cw_p1d_b             p1d_b             vss 5f
-cw_feedback1_slow_a  feedback1_slow_a  vss 1f
-cw_feedback1_mid     feedback1_mid     vss 1f
-cw_feedback1_slow_b  feedback1_slow_b  vss 1f
-cw_feedback1_b       feedback1_b       vss 1f
-cw_feedback1         feedback1         vss 3f
-cw_nor2              nor2              vss 1f
-cw_early2_b          early2_b          vss 1f
-cw_early2            early2            vss 1f
-cw_drive2            drive2            vss 1f
-cw_pass2             pass2             vss 1f
-cw_p2                p2                vss 5f
-cw_p2_b              p2_b              vss 5f
-cw_delay2_slow_a     delay2_slow_a     vss 1f
-cw_delay2_mid        delay2_mid        vss 1f
-cw_delay2_slow_b     delay2_slow_b     vss 1f
-cw_late2_b           late2_b           vss 1f
-cw_drive2d           drive2d           vss 1f
-cw_pass2d            pass2d            vss 1f
-cw_p2d               p2d               vss 5f
-cw_p2d_b             p2d_b             vss 5f
-cw_feedback2_slow_a  feedback2_slow_a  vss 1f
-cw_feedback2_mid     feedback2_mid     vss 1f
-cw_feedback2_slow_b  feedback2_slow_b  vss 1f
-cw_feedback2_b       feedback2_b       vss 1f
-cw_feedback2         feedback2         vss 3f
-
 .ends sigzbp_clkgen

@@ -11,7 +11,7 @@ SPICE = Path(__file__).resolve().parents[1] / "spice"
 NETLISTS = sorted(SPICE.glob("*.spice"))
 
 # Leaves that are still schematics carry estimated wire loads until drawn.
-SCHEMATICS = {"sigzbp_ref.spice", "sigzbp_clkgen.spice"}
+SCHEMATICS = {"sigzbp_ref.spice"}
 
 
 def elements(text):
