@@ -10,9 +10,6 @@ import pytest
 SPICE = Path(__file__).resolve().parents[1] / "spice"
 NETLISTS = sorted(SPICE.glob("*.spice"))
 
-# Leaves that are still schematics carry estimated wire loads until drawn.
-SCHEMATICS = {"sigzbp_clkgen.spice"}
-
 
 def elements(text):
     """Element lines inside subcircuits, with continuation lines joined."""
@@ -45,16 +42,9 @@ def test_every_netlist_is_read():
                                                 "sigzbp_clkgen.spice"}
 
 
-@pytest.mark.parametrize("path", [path for path in NETLISTS if path.name not in SCHEMATICS], ids=lambda path: path.name)
+@pytest.mark.parametrize("path", NETLISTS, ids=lambda path: path.name)
 def test_no_ideal_element_in_the_ip(path):
     assert ideal(path.read_text()) == []
-
-
-@pytest.mark.parametrize("name", sorted(SCHEMATICS))
-def test_schematic_leaves_hold_only_wire_estimates(name):
-    found = ideal((SPICE / name).read_text())
-    assert found
-    assert all(re.fullmatch(r"cw_\w+\s+\w+\s+vss\s+[\d.]+f", line) for line in found)
 
 
 def test_an_ideal_wire_load_is_found():
