@@ -19,6 +19,7 @@ def main():
     records.figure("gain_db", measure.decibels(output.amplitude / source.amplitude))
     records.figure("hd3_dbc", measure.decibels(output.harmonics[2] / output.amplitude))
     records.figure("out_vpp", 2 * output.amplitude)
+    records.figure("out_offset_mv", 1e3 * output.offset)
 
     # cross-check on the last 100 samples, ten whole cycles
     tones = measure.fft_tones(got.output[-100:], mode.clock_hz, mode.tone_hz)
