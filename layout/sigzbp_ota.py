@@ -258,18 +258,17 @@ def core():
 
     # sinks and sources, ABBA ABBA, in pairs that share their supply stripe
     # Every dummy sits on the supply, so that neither half carries its load.
-    sink = lambda s, d: segment("ctrl", s, d, 1, 4, 6)
-    sinks = mirrored(dummy("vss", 4, 6) + sink("vss", "sinkp") + sink("sinkn", "vss")
+    sink = lambda s, d: segment("ctrl", s, d, 1, 8, 6)
+    sinks = mirrored(dummy("vss", 8, 6) + sink("vss", "sinkp") + sink("sinkn", "vss")
                      + sink("vss", "sinkn") + sink("sinkp", "vss"))
-    source = lambda s, d: segment("vbp", s, d, 1, 14, 4, True)
-    sources = mirrored(dummy("vdd", 14, 4, True) + source("vdd", "foldp") + source("foldn", "vdd")
-                       + source("vdd", "foldn") + source("foldp", "vdd"))
+    source = lambda d: segment("vbp", "vdd", d, 2, 14, 2)
+    sources = mirrored(dummy("vdd", 14, 2) + source("foldp") + source("foldn") + source("foldn") + source("foldp"))
 
     # cascodes, PNNP, one island each
     ncas = mirrored(dummy("vss", 6, 2) + segment("vbnc", "sinkp", "outp", 2, 6, 2) + [BREAK]
                     + segment("vbnc", "sinkn", "outn", 2, 6, 2) + [BREAK])
-    pcas = mirrored(dummy("vdd", 16, 2, True) + segment("vbpc", "foldp", "outp", 4, 16, 2, True) + [BREAK]
-                    + segment("vbpc", "foldn", "outn", 4, 16, 2, True) + [BREAK])
+    pcas = mirrored(dummy("vdd", 20, 2, True) + segment("vbpc", "foldp", "outp", 6, 20, 2, True) + [BREAK]
+                    + segment("vbpc", "foldn", "outn", 6, 20, 2, True) + [BREAK])
 
     # CMFB switches, p side mirrored onto the n side
     switch = lambda gate, a, b, kind: segment(gate, a, b, 1, 0.42, 0.15, kind == "n")
@@ -281,14 +280,14 @@ def core():
 
     # bias and replica
     nbias = (segment("vcm", "tailr", "foldr", 4, 10, 2, True) + switch("pd", "vcm", "ctrl", "n")
-             + segment("ib", "ib", "vss", 1, 2, 1) + segment("vcmb", "vss", "sinkr", 1, 4, 6)
+             + segment("ib", "ib", "vss", 1, 2, 1) + segment("vcmb", "vss", "sinkr", 1, 8, 6)
              + segment("vbnc", "sinkr", "vcmb", 1, 6, 2)
-             + segment("ib", "vbpc", "vss", 1, 0.42, 1.5) + segment("vbnc", "vss", "vbnc", 1, 0.42, 11)
+             + segment("ib", "vbpc", "vss", 1, 0.42, 1.5) + segment("vbnc", "vss", "vbnc", 1, 0.42, 6.5)
              + segment("pd", "vbnc", "vss", 1, 0.42, 0.15) + segment("pd", "vss", "ib", 1, 0.42, 0.15)
              + segment("pd", "vss", "pd_b", 1, 0.42, 0.15))
-    pbias = (segment("vbp", "vdd", "foldr", 2, 7, 4, True) + segment("vbpc", "foldr", "vcmb", 4, 8, 2, True)
-             + segment("vbp", "vdd", "vbpx", 1, 6, 4, True) + segment("vbpc", "vbpx", "vbp", 2, 6.95, 2, True)
-             + segment("vbp", "vdd", "vbnc", 1, 1.88, 4, True) + segment("vbpc", "vdd", "vbpc", 1, 0.42, 2.6, True)
+    pbias = (segment("vbp", "vdd", "foldr", 4, 7, 2) + segment("vbpc", "foldr", "vcmb", 8, 7.5, 2, True)
+             + segment("vbpc", "vbp", "vbpx", 4, 6.95, 2, True) + segment("vbp", "vbpx", "vdd", 2, 6, 2)
+             + segment("vbp", "vdd", "vbnc", 2, 1.88, 2) + segment("vbpc", "vdd", "vbpc", 1, 0.42, 1.1, True)
              + segment("pd_b", "vbpc", "vdd", 1, 0.42, 0.15) + segment("pd", "vdd", "pd_b", 1, 0.42, 0.15)
              + segment("pd_b", "vdd", "vbp", 1, 0.42, 0.15) + switch("pd_b", "vcm", "ctrl", "p"))
 

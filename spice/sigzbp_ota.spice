@@ -26,16 +26,16 @@ xbias_ib   ib    ib    vss   vss sky130_fd_pr__nfet_01v8     w=2     l=1    ad=0
 
 * PMOS source bias, cascoded diode
 xbias_np   vbp   ib    vss   vss sky130_fd_pr__nfet_01v8     w=1.3   l=2    ad=0.377   as=0.377   pd=3.18   ps=3.18   $ one tail unit, so the sources track the tail
-xbias_pc   vbp   vbpc  vbpx  vdd sky130_fd_pr__pfet_01v8_lvt w=13.9  l=2    ad=4.031   as=4.031   pd=28.38  ps=28.38  $ cascode replica at the core density, diode sees the source vsd
-xbias_pd   vbpx  vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=6     l=4    ad=1.74    as=1.74    pd=12.58  ps=12.58  $ low vt, vdsat 0.28 V at tt, sources carry 9.4 times its current
+xbias_pc   vbp   vbpc  vbpx  vdd sky130_fd_pr__pfet_01v8_lvt w=27.8  l=2    ad=8.062   as=8.062   pd=56.18  ps=56.18  $ cascode replica near the core density, diode sees the source vsd
+xbias_pd   vbpx  vbp   vdd   vdd sky130_fd_pr__pfet_01v8     w=12    l=2    ad=3.48    as=3.48    pd=24.58  ps=24.58  $ standard vt as the sources, which carry 9.3 times its current
 
 * PMOS cascode bias
 xbias_npc  vbpc  ib    vss   vss sky130_fd_pr__nfet_01v8     w=0.42  l=1.5  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ mirror, 1.6 uA
-xbias_pdc  vbpc  vbpc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2.6  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ dense diode, sets the source vsd near 0.4 V
+xbias_pdc  vbpc  vbpc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1.1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ diode, sets the source vsd near 0.25 V at tt and 0.32 V at ff_hot
 
 * NMOS cascode bias
-xbias_pnc  vbnc  vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1.88  l=4    ad=0.5452  as=0.5452  pd=4.34   ps=4.34   $ mirror, 1.3 uA
-xbias_ndc  vbnc  vbnc  vss   vss sky130_fd_pr__nfet_01v8     w=0.42  l=11   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ dense diode, sink vds about 0.45 V
+xbias_pnc  vbnc  vbp   vdd   vdd sky130_fd_pr__pfet_01v8     w=3.76  l=2    ad=1.0904  as=1.0904  pd=8.1    ps=8.1    $ mirror, 1.5 uA
+xbias_ndc  vbnc  vbnc  vss   vss sky130_fd_pr__nfet_01v8     w=0.42  l=6.5  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ dense diode, sink vds about 0.3 V
 
 * CMFB nominal bias
 * A quarter-scale replica of one output branch, input at vcm, gives the sink gate
@@ -43,10 +43,10 @@ xbias_ndc  vbnc  vbnc  vss   vss sky130_fd_pr__nfet_01v8     w=0.42  l=11   ad=0
 * common mode does not depend on mirror ratios.
 xrep_tail  tailr ib    vss   vss sky130_fd_pr__nfet_01v8     w=1.3   l=2    ad=0.377   as=0.377   pd=3.18   ps=3.18
 xrep_in    foldr vcm   tailr vss sky130_fd_pr__nfet_01v8_lvt w=40    l=2    ad=11.6    as=11.6    pd=80.58  ps=80.58
-xrep_src   foldr vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=14    l=4    ad=4.06    as=4.06    pd=28.58  ps=28.58
-xrep_cp    vcmb  vbpc  foldr vdd sky130_fd_pr__pfet_01v8_lvt w=32    l=2    ad=9.28    as=9.28    pd=64.58  ps=64.58
+xrep_src   foldr vbp   vdd   vdd sky130_fd_pr__pfet_01v8     w=28    l=2    ad=8.12    as=8.12    pd=56.58  ps=56.58
+xrep_cp    vcmb  vbpc  foldr vdd sky130_fd_pr__pfet_01v8_lvt w=60    l=2    ad=17.4    as=17.4    pd=120.58 ps=120.58
 xrep_cn    vcmb  vbnc  sinkr vss sky130_fd_pr__nfet_01v8     w=6     l=2    ad=1.74    as=1.74    pd=12.58  ps=12.58
-xrep_sink  sinkr vcmb  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ diode through its cascode, gives vcmb
+xrep_sink  sinkr vcmb  vss   vss sky130_fd_pr__nfet_01v8     w=8     l=6    ad=2.32    as=2.32    pd=16.58  ps=16.58  $ diode through its cascode, gives vcmb
 
 * ==============================================================================
 * core
@@ -73,20 +73,22 @@ xin_n3     foldp inn   tail  vss sky130_fd_pr__nfet_01v8_lvt w=40    l=2    ad=1
 xin_n4     foldp inn   tail  vss sky130_fd_pr__nfet_01v8_lvt w=40    l=2    ad=11.6    as=11.6    pd=80.58  ps=80.58
 
 * PMOS sources
-xsrc_p1    foldp vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=14    l=4    ad=4.06    as=4.06    pd=28.58  ps=28.58  $ 36 uA a side, 1.17 times the tail so the fold node holds under full steering
-xsrc_p2    foldp vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=14    l=4    ad=4.06    as=4.06    pd=28.58  ps=28.58
-xsrc_p3    foldp vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=14    l=4    ad=4.06    as=4.06    pd=28.58  ps=28.58
-xsrc_p4    foldp vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=14    l=4    ad=4.06    as=4.06    pd=28.58  ps=28.58
-xsrc_n1    foldn vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=14    l=4    ad=4.06    as=4.06    pd=28.58  ps=28.58
-xsrc_n2    foldn vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=14    l=4    ad=4.06    as=4.06    pd=28.58  ps=28.58
-xsrc_n3    foldn vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=14    l=4    ad=4.06    as=4.06    pd=28.58  ps=28.58
-xsrc_n4    foldn vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=14    l=4    ad=4.06    as=4.06    pd=28.58  ps=28.58
+* Standard vt: near saturation the low-vt pfet has about four times the output
+* conductance, which costs the gain at 1.62 V and 85 C.
+xsrc_p1    foldp vbp   vdd   vdd sky130_fd_pr__pfet_01v8     w=28    l=2    ad=8.12    as=8.12    pd=56.58  ps=56.58  $ 35 uA a side, 1.17 times the tail so the fold node holds under full steering
+xsrc_p2    foldp vbp   vdd   vdd sky130_fd_pr__pfet_01v8     w=28    l=2    ad=8.12    as=8.12    pd=56.58  ps=56.58
+xsrc_p3    foldp vbp   vdd   vdd sky130_fd_pr__pfet_01v8     w=28    l=2    ad=8.12    as=8.12    pd=56.58  ps=56.58
+xsrc_p4    foldp vbp   vdd   vdd sky130_fd_pr__pfet_01v8     w=28    l=2    ad=8.12    as=8.12    pd=56.58  ps=56.58
+xsrc_n1    foldn vbp   vdd   vdd sky130_fd_pr__pfet_01v8     w=28    l=2    ad=8.12    as=8.12    pd=56.58  ps=56.58
+xsrc_n2    foldn vbp   vdd   vdd sky130_fd_pr__pfet_01v8     w=28    l=2    ad=8.12    as=8.12    pd=56.58  ps=56.58
+xsrc_n3    foldn vbp   vdd   vdd sky130_fd_pr__pfet_01v8     w=28    l=2    ad=8.12    as=8.12    pd=56.58  ps=56.58
+xsrc_n4    foldn vbp   vdd   vdd sky130_fd_pr__pfet_01v8     w=28    l=2    ad=8.12    as=8.12    pd=56.58  ps=56.58
 
 * PMOS cascodes
-xcp_p1     outp  vbpc  foldp vdd sky130_fd_pr__pfet_01v8_lvt w=64    l=2    ad=18.56   as=18.56   pd=128.58 ps=128.58 $ wide and l=2 for swing and output resistance
-xcp_p2     outp  vbpc  foldp vdd sky130_fd_pr__pfet_01v8_lvt w=64    l=2    ad=18.56   as=18.56   pd=128.58 ps=128.58
-xcp_n1     outn  vbpc  foldn vdd sky130_fd_pr__pfet_01v8_lvt w=64    l=2    ad=18.56   as=18.56   pd=128.58 ps=128.58
-xcp_n2     outn  vbpc  foldn vdd sky130_fd_pr__pfet_01v8_lvt w=64    l=2    ad=18.56   as=18.56   pd=128.58 ps=128.58
+xcp_p1     outp  vbpc  foldp vdd sky130_fd_pr__pfet_01v8_lvt w=120   l=2    ad=34.8    as=34.8    pd=240.58 ps=240.58 $ wide and l=2 for swing and output resistance
+xcp_p2     outp  vbpc  foldp vdd sky130_fd_pr__pfet_01v8_lvt w=120   l=2    ad=34.8    as=34.8    pd=240.58 ps=240.58
+xcp_n1     outn  vbpc  foldn vdd sky130_fd_pr__pfet_01v8_lvt w=120   l=2    ad=34.8    as=34.8    pd=240.58 ps=240.58
+xcp_n2     outn  vbpc  foldn vdd sky130_fd_pr__pfet_01v8_lvt w=120   l=2    ad=34.8    as=34.8    pd=240.58 ps=240.58
 
 * NMOS cascodes
 xcn_p1     outp  vbnc  sinkp vss sky130_fd_pr__nfet_01v8     w=12    l=2    ad=3.48    as=3.48    pd=24.58  ps=24.58  $ l=2 for output resistance
@@ -95,14 +97,14 @@ xcn_n1     outn  vbnc  sinkn vss sky130_fd_pr__nfet_01v8     w=12    l=2    ad=3
 xcn_n2     outn  vbnc  sinkn vss sky130_fd_pr__nfet_01v8     w=12    l=2    ad=3.48    as=3.48    pd=24.58  ps=24.58
 
 * NMOS sinks, gates driven by the CMFB
-xsink_p1   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 21 uA a side, long for low gm; w=4 keeps vdsat near 0.3 V at ff_hot for the output swing
-xsink_p2   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xsink_p3   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xsink_p4   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xsink_n1   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xsink_n2   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xsink_n3   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xsink_n4   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=4   l=6    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xsink_p1   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=8     l=6    ad=2.32    as=2.32    pd=16.58  ps=16.58  $ 21 uA a side, long for low gm; w=8 keeps vdsat near 0.22 V at ff_hot for the output swing
+xsink_p2   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=8     l=6    ad=2.32    as=2.32    pd=16.58  ps=16.58
+xsink_p3   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=8     l=6    ad=2.32    as=2.32    pd=16.58  ps=16.58
+xsink_p4   sinkp ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=8     l=6    ad=2.32    as=2.32    pd=16.58  ps=16.58
+xsink_n1   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=8     l=6    ad=2.32    as=2.32    pd=16.58  ps=16.58
+xsink_n2   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=8     l=6    ad=2.32    as=2.32    pd=16.58  ps=16.58
+xsink_n3   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=8     l=6    ad=2.32    as=2.32    pd=16.58  ps=16.58
+xsink_n4   sinkn ctrl  vss   vss sky130_fd_pr__nfet_01v8     w=8     l=6    ad=2.32    as=2.32    pd=16.58  ps=16.58
 
 * ==============================================================================
 * switched-capacitor CMFB
