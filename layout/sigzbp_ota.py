@@ -285,7 +285,7 @@ def core():
              + segment("ib", "vbpc", "vss", 1, 0.42, 1.5) + segment("vbnc", "vss", "vbnc", 1, 0.42, 6.5)
              + segment("pd", "vbnc", "vss", 1, 0.42, 0.15) + segment("pd", "vss", "ib", 1, 0.42, 0.15)
              + segment("pd", "vss", "pd_b", 1, 0.42, 0.15))
-    pbias = (segment("vbp", "vdd", "foldr", 4, 7, 2) + segment("vbpc", "foldr", "vcmb", 8, 7.5, 2, True)
+    pbias = (segment("vbp", "vdd", "foldr", 2, 14, 2) + segment("vbpc", "foldr", "vcmb", 3, 20, 2, True)
              + segment("vbpc", "vbp", "vbpx", 4, 6.95, 2, True) + segment("vbp", "vbpx", "vdd", 2, 6, 2)
              + segment("vbp", "vdd", "vbnc", 2, 1.88, 2) + segment("vbpc", "vdd", "vbpc", 1, 0.42, 1.1, True)
              + segment("pd_b", "vbpc", "vdd", 1, 0.42, 0.15) + segment("pd", "vdd", "pd_b", 1, 0.42, 0.15)
