@@ -149,7 +149,8 @@ def draw_row(row, y, rail_span=None):
         if lvt:
             box("lvtn", shift + left - 0.18, base - 0.18, shift + right + 0.18, base + row.tall + 0.18)
     if row.kind == "p":
-        box("nwell", x0 - 0.6, y, x1 + 0.6, y + row.height)
+        left, right = rail_span or (x0, x1)
+        box("nwell", min(x0, left) - 0.6, y, max(x1, right) + 0.6, y + row.height)
 
     # source and drain stripes
     by_net = {}
@@ -285,7 +286,7 @@ def core():
              + segment("ib", "vbpc", "vss", 1, 0.42, 1.5) + segment("vbnc", "vss", "vbnc", 1, 0.42, 6.5)
              + segment("pd", "vbnc", "vss", 1, 0.42, 0.15) + segment("pd", "vss", "ib", 1, 0.42, 0.15)
              + segment("pd", "vss", "pd_b", 1, 0.42, 0.15))
-    pbias = (segment("vbp", "vdd", "foldr", 2, 14, 2) + segment("vbpc", "foldr", "vcmb", 3, 20, 2, True)
+    pbias = (segment("vbp", "vdd", "foldr", 2, 14, 2) + segment("vbpc", "foldr", "vcmb", 4, 15, 2, True)
              + segment("vbpc", "vbp", "vbpx", 4, 6.95, 2, True) + segment("vbp", "vbpx", "vdd", 2, 6, 2)
              + segment("vbp", "vdd", "vbnc", 2, 1.88, 2) + segment("vbpc", "vdd", "vbpc", 1, 0.42, 1.1, True)
              + segment("pd_b", "vbpc", "vdd", 1, 0.42, 0.15) + segment("pd", "vdd", "pd_b", 1, 0.42, 0.15)
@@ -314,8 +315,11 @@ def build():
         tap_strip(bottom - 0.205, ring_top + 0.205, x, "n", vertical=True, inset=0.6)
     y = ring_top + 2.0
 
-    for row in prows:
-        y = draw_row(row, y)
+    # The switch row's tap runs the width of the bias row below it, whose tall
+    # replica devices would otherwise sit too far from an n-tap (LU.3).
+    for row, below in zip(prows, [None] + prows[:-1]):
+        span = (-below.width / 2 - 0.5, below.width / 2 + 0.5) if row is prows[-1] else None
+        y = draw_row(row, y, span)
     y += 1.0
     caps = [(-19.0, 7, "csa_p", "csb_p", False), (-7.0, 11, "outp", "ctrl", False),
             (7.0, 11, "outn", "ctrl", True), (19.0, 7, "csa_n", "csb_n", True)]
