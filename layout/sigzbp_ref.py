@@ -15,9 +15,11 @@ LAYERS = {
 }
 PORTS = "vdd vss pd hf ib1 ib2 vcm".split()
 
-# Units of 16/2 that hf switches into each output, beside the two that
-# always carry its current. The netlist must have the same count.
-HF_UNITS = 1
+# Finger width of the units that hf switches into each output, two fingers
+# of 6/2 in each row beside the output's four of 4/2. They give 24/2 in all,
+# a factor of 1.75, which the netlist must match. An odd finger count would
+# move their centroid off the centre.
+HF_WIDTH = 6
 
 # ------------------------------------------------------------------ geometry
 SD = 0.36            # source and drain stripe between gates
@@ -241,9 +243,9 @@ def draw_resistors(y):
 def mirror_rows():
     """Output, vcm and core pfets as half units of 2 x 4/2 fingers in two rows. Each half unit sits at
     column c of one row and column n - 1 - c of the other, so every device has its centroid at the centre."""
-    half = ["nv", "nc1", "nc2"] + ["nh1"] * HF_UNITS + ["pbias"]
+    half = ["nv", "nc1", "nc2", "nh1", "pbias"]
     order = half + [{"pbias": "s4", "nh1": "nh2"}.get(net, net) for net in reversed(half)]
-    unit = lambda drain: segment("pbias", "vdd", drain, 2, 4, 2, True)
+    unit = lambda drain: segment("pbias", "vdd", drain, 2, HF_WIDTH if drain in ("nh1", "nh2") else 4, 2, True)
     end = dummy("vdd", 4, 2, True)
     rows = []
     for nets in (order, order[::-1]):

@@ -109,4 +109,4 @@ def test_hf_units_match_the_netlist(reference):
     devices = [line.split() for line in NETLIST.read_text().splitlines()]
     netlist = sum(float(re.search(r"\bw=([\d.]+)", " ".join(words)).group(1)) for words in devices
                   if len(words) > 4 and words[1] == "nh1" and words[5].endswith("pfet_01v8_lvt"))
-    assert drawn == pytest.approx(netlist) == pytest.approx(16 * script.HF_UNITS)
+    assert drawn == pytest.approx(netlist) == pytest.approx(2 * 2 * script.HF_WIDTH)
