@@ -11,7 +11,7 @@ OUTSIDE    := signoff/outside/sigzbp_outside.toml
 CROSSINGS  := ss_cold_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv
 GDS        := build/gds/sigzbp_ota.gds build/gds/sigzbp_scnet.gds build/gds/sigzbp_ref.gds build/gds/sigzbp_clkgen.gds
 
-.PHONY: all deps layout channel caps extracted check test signoff ripple reset step crossings mismatch sweeps plots profile accuracy clean
+.PHONY: all deps layout channel caps extracted check test signoff ripple reset step settling modes crossings mismatch sweeps plots profile accuracy clean
 
 # whole channel at one corner
 all: channel
@@ -91,6 +91,21 @@ reset:
 # OTA charge-step overshoot, for comparison with pm_deg, outside CI
 step:
 	signoff sim $(OUTSIDE) step --corner ss_cold,ff_hot --samples 0 --out build/step
+
+# OTA2 and the branches that sample the outputs at the end of each phase,
+# fs = 1 MHz with hf high, phase 1 held in two neighbouring periods, outside CI
+settling:
+	signoff sim $(OUTSIDE) settling --corner ss_cold,ff_hot --samples 0 --at held=32,33 -j 4 --out build/settling
+
+# HD3 on 150-period tones, rejection on two mismatch samples and the 5 kHz
+# mode's output offset at ff_hot on two samples, in the other carrier modes,
+# outside CI
+MODE_CORNERS := tt,ss_cold,ff_hot
+
+modes:
+	signoff sim $(OUTSIDE) tone_5k tone_100k --corner $(MODE_CORNERS) --samples 0 --at periods=150 -j 6 --out build/modes/tone
+	signoff sim $(OUTSIDE) supply_5k supply_100k --corner $(MODE_CORNERS) --samples 2 -j 6 --out build/modes/supply
+	signoff sim $(OUTSIDE) tone_5k --corner ff_hot --samples 2 -j 2 --out build/modes/offset
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 # --samples 0 keeps the mismatch rows of the outside configuration out of it

@@ -6,8 +6,10 @@ Each note records a failure met while the circuit was designed, with its
 cause and its fix. Figures name the run that made them. Notes 1 to 11 come
 from the first circuit, notes 12 to 21 from closing the corners and drawing
 the OTA, notes 22 to 25 from the real-number model, notes 26 to 30 from
-drawing the switched-capacitor network, and notes 31 to 33 from cutting the
-cost of the simulations.
+drawing the switched-capacitor network, notes 31 to 33 from cutting the
+cost of the simulations, and notes 34 to 38 from drawing the reference and
+the clock generator, the OTA's gain at the hot low supply and the carrier
+modes.
 
 1. Damping lost with the usual phase assignment
 ===============================================
@@ -1158,3 +1160,173 @@ once on a machine of more than four cores, and all of them on a smaller one.
 The clean-clone CI of commit eb685bf, six at a time, took 23.6 minutes and
 126.5 minutes of CPU, with every figure of its values.csv equal to those of
 commit 1e44390.
+
+
+34. OTA gain lost at ff, 85 C and 1.62 V
+========================================
+
+At the OTA's fourth locked corner, ff_hot_lowv, vcm is 0.868 V, so the
+positive output sits at 1.066 V at +0.2 V of swing and the PMOS side has
+0.552 V. The low-threshold sources took a vsd of 0.47 V against a vdsat of
+0.39 V, which left the cascode xcp_p1 0.08 V in triode (vdsat 0.21 V, gds
+146 uS), and the gain read 41.1 dB. Bias alone could not bring it back. With
+larger low-threshold devices and the best bias found it stayed near 66 dB,
+because near saturation the low-threshold pfet has about four times the
+output conductance of a standard one of the same size (2.6 uS against
+0.72 uS at a vsd of 0.3 V, W/L 56/2, 11.5 uA, ff_hot_lowv) and a higher
+vdsat.
+
+The sources (xsrc, xrep_src, xbias_pd, xbias_pnc) are now standard-threshold
+pfets of 28/2 with the same gate area and ratios, the PMOS cascodes are 120
+wide instead of 64, the sinks 8 instead of 4, the source bias diode xbias_pdc
+1.1 long instead of 2.6 (source vsd 0.25 V at tt, 0.32 V at ff_hot) and the
+sink bias diode xbias_ndc 6.5 long instead of 11 (sink vds 0.26 to 0.37 V).
+The gain at +-0.2 V of output reads 76.8, 75.2, 77.6 and 71.0 dB at tt,
+ss_cold, ff_hot and ff_hot_lowv (extracted, ``signoff sim
+signoff/sigzbp_ota.toml ota_gain``), and 76.0 dB at ss_cold with 1.5 times
+the bias current, where the sources keep 0.23 V against a vdsat of 0.12 V.
+The phase margins fell by about 2 degrees (78.0, 80.4 and 75.4 degrees) and
+the supply current at tt by 14 uA, to 208.5 uA.
+
+Two drawing faults came up on the way. Cascode fingers of 32 um left the
+middle of their diffusion more than 15 um from an n-tap (LU.3), so the
+cascodes are drawn as 20 um fingers. The replica source, drawn in 7 um
+fingers against the core's 14 um, put the output common mode 7.5 mV below
+vcm in the extracted netlist only, because the standard-threshold pfet is
+sensitive to finger width. It is now drawn as one core unit.
+
+The standard-threshold sources have about twice the transconductance of the
+old ones, so their noise is larger. The noise estimate at ff_hot rose from
+69.2 to 75.0 uVrms against the specification's 80 uVrms (schematic run of
+the noise bench on the new OTA). The stretch aim of 50 uVrms was missed
+before and stays in the open items. The ratios are still corrected for the
+74.5 dB that the model's block run read before, against 77.2 dB now, which
+moves fo by +0.006 kHz and Q by +0.004 at tt (ring-down 50.017 kHz and
+6.427 against 50.011 kHz and 6.423).
+
+35. Reference drawn
+===================
+
+The first drawing of the reference shorted the hf mirror drains nh1 and nh2.
+Two nets may share a routing track while each keeps to its own half of a
+row, but in the second mirror row, which reverses the first for a common
+centroid, nh1 lies on the right, and the shared track joined them. Each now
+has its own column. The two vss bottom plates of the MIM capacitors sat
+0.6 um apart (capm.2b, capm.11), so they are one plate with the capm squares
+2 um apart. The via2 that tie a bottom plate to a rail sat under the capm
+(capm.8, via2.4) and now sit beside it on a 1.2 um extension of the plate.
+The cell came out at 0.0117 mm2 and, with the capacitors moved over the
+transistor rows, the resistors laid along x and one metal3 column a net, at
+0.0092 mm2 (the plan's 0.008 mm2 does not bind).
+
+The hf units were first drawn as three fingers a row. An odd finger count
+reverses the source and drain order of the last finger, which moved their
+centroid 0.38 um off the mirror's centre, and the layout test caught it.
+They are now two fingers a row, 7 um wide.
+
+36. Clock generator drawn
+=========================
+
+The drawn generator with its extracted phase-line loads (the switch gates
+of the extracted network and OTAs, 112 to 203 fF a line, plus 60 fF of wire
+between the leaves) delays each delayed phase by 6.3 ns at tt, 12.3 ns at
+ss_cold and 4.2 ns at ff_hot, against the plan's 3 ns. The schematic with
+0.2 pF loads gave 3.8 ns. Each slow node carries about 8 fF of extracted
+wiring beside its 18 fF capacitor, and the delayed phases drive the heavier
+loads (254 to 263 fF against 172 to 196 fF). No row is missed: the smallest
+gap is 6.5 ns at ff_hot and the largest gap or delay 12.8 ns at ss_cold, at
+both clocks, against 5 and 25 ns. The delay eats into the phases at
+fs = 1 MHz, so smaller delay capacitors are the first step if the 100 kHz
+mode needs more settling time. In the bench, a ">" inside a control-block
+let was read by ngspice as an output redirect and voided the first run, so
+the deck compares with gt and lt.
+
+37. Settling at fs = 1 MHz
+==========================
+
+At fs = 1 MHz and the 50 kHz bias, a ring-down at ss_cold reads 94.4 kHz and
+Q 7.90 against 100.04 kHz and 6.41 (scratch run of the ring-down deck at
+fs = 1 MHz, hf low). Records of the integrator outputs at the end of each
+phase 1, fitted to out[n] = d out[n-1] + e V1[n-1], give d = 0.977 and
+e = 0.559, against 0.998 and 0.600 at 500 kHz. The outputs show why. In
+phase 1 the k4 + k6 branch's bottom plate steps from vcm to the output and
+its top plate pushes charge into s1, and OTA2's input s2 is kicked by 20 to
+35 mV. Both OTAs then settle with a time constant near 140 ns, and in such a
+period the output still moves 1 to 5 mV at the end of the 0.48 us phase,
+where the k4 + k6 branch samples it. Periods with a small kick settle within
+0.1% (the held phase of the settling bench at ss_cold, period 33, reads
+OTA2 0.10%, the branch 0.18%, V1 and the k5 branch at the end of phase 2
+0.15% and 0.25%, the k6 branch 0.09%), so the held period is not the worst
+case and ``make settling`` holds two neighbouring periods. The switches add
+about 0.1% to OTA2's own error in every run, so the OTAs, not the switches,
+set the time, and the switches keep their sizes.
+
+hf switches extra reference units into both OTAs' bias. The bias factor was
+chosen by ring-down at ss_cold, where the reference gives its lowest
+current (7.4 uA), with the runs below (scratch copies of the tree, the OTA
+before note 34 except where noted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - hf bias factor
+     - fo (kHz), ss_cold
+     - Q, ss_cold
+     - gain (dB), ss_cold
+     - supply current (uA), tt / ff_hot
+   * - 1 (hf low)
+     - 94.37
+     - 7.90
+     - not run
+     - 208.5 / 310.7 (new OTA)
+   * - 1.5
+     - 97.35 (97.31 new OTA)
+     - 7.10 (7.12 new OTA)
+     - 12.02 (12.08 new OTA)
+     - 294.3 / 436.6 (new OTA)
+   * - 1.75 (new OTA, extracted reference)
+     - 97.67
+     - 7.03
+     - 12.18
+     - 320.4 / 486.0
+   * - 2, OTA2 alone
+     - 97.19
+     - 7.14
+     - not run
+     - not run
+   * - 2, OTA1 alone
+     - 95.88
+     - 7.38
+     - not run
+     - not run
+   * - 2
+     - 98.52
+     - 6.81
+     - 12.23
+     - 396.3 / not run
+
+Raising one OTA alone does no better than raising both by half the factor,
+because OTA1 must return s1 to ground before the k4 + k6 branch opens. The
+factor is 1.875, with figures in the datasheet. The supply current with hf
+high then misses the project's 350 uA at ff_hot, where the reference's
+current is 43% above typical because a beta multiplier holds its gm, not its
+current, over the corners. At ff_hot the channel takes 310.7 uA with hf low,
+which leaves 39 uA for any raise of the bias, while ss_cold needs at least
+1.75. The row stays open with these records (``idd_hf``). A faster OTA at the
+same current, smaller capacitors (the noise row has about 5 uVrms left at
+ff_hot), or a raise that falls with the reference's current would each close
+it.
+
+38. Carrier modes of 5 kHz
+==========================
+
+The 5 kHz mode runs the same circuit at fs = 50 kHz. Its decks share the
+50 kHz decks' bodies, count every time in clock periods, scale the step
+ceiling with the period, and fit the tone from 25 periods after pd falls,
+because the switched-capacitor common-mode loops settle in about 14 periods
+whatever the clock. The ring-down reads 5.0017, 5.0002 and 5.0026 kHz and Q
+6.420, 6.414 and 6.423, and the tone 12.06, 12.02 and 12.08 dB at tt,
+ss_cold and ff_hot (``signoff sim signoff/sigzbp.toml ringdown_5k tone_5k``
+on the tree before note 34's OTA). The off switches leak more in a 10 us
+phase at ff_hot, but the halves match, so without mismatch the tone's output
+offset is 0.07 uV. The offset with mismatch samples is in the datasheet.

@@ -16,10 +16,9 @@ LAYERS = {
 PORTS = "vdd vss pd hf ib1 ib2 vcm".split()
 
 # Finger width of the units that hf switches into each output, two fingers
-# of 6/2 in each row beside the output's four of 4/2. They give 24/2 in all,
-# a factor of 1.75, which the netlist must match. An odd finger count would
-# move their centroid off the centre.
-HF_WIDTH = 6
+# a row beside the output's four of 4/2, 30/2 in all as in the netlist. An
+# odd finger count would move their centroid off the centre.
+HF_WIDTH = 7.5
 
 # ------------------------------------------------------------------ geometry
 SD = 0.36            # source and drain stripe between gates
@@ -278,7 +277,7 @@ def core():
     # hf switches, power-down, bias and the rest of the pull-up
     switch = lambda gate, source, drain, w: segment(gate, source, drain, 1, w, 0.15)
     pullup = segment("pd", "su2", "su3", 1, 0.42, 20) + segment("pd", "su3", "x", 1, 0.42, 20)
-    bias = (switch("hf_b", "nh1", "nc1", 2) + switch("hf_b", "nc2", "nh2", 2)
+    bias = (switch("hf_b", "nh1", "ib1", 2) + switch("hf_b", "ib2", "nh2", 2)
             + switch("pd", "pdb", "vdd", 0.84) + switch("pdb", "vdd", "pbias", 0.84)
             + switch("pdb", "vpc", "vdd", 0.84) + switch("hf", "vdd", "hf_b", 0.84)
             + segment("pbias", "vnc", "vdd", 1, 2, 2, True) + segment("vpc", "vdd", "vpc", 1, 0.42, 6, True)
