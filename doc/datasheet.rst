@@ -22,15 +22,18 @@ integrators take charge in phase 1, and every switched branch samples in
 phase 2. The capacitor ratios are computed from the netlist's own branches and
 corrected for the OTA's finite gain, so fo, Q and gain land untrimmed.
 
+The same circuit serves the 5 kHz and 100 kHz carriers of multi-frequency
+bioimpedance analysis with fo = fs/10, clocked at 50 kHz and at 1 MHz. In
+the 100 kHz mode the hf input raises both OTAs' bias so that they settle in
+the shorter phases (section 4.4).
+
 Every figure below names the run that made it and says whether it comes from
 the transistors or from the real-number model. In the transistor runs of
-section 5.2 the two OTAs and the switched-capacitor network are the netlists
-extracted from their drawn layouts, while the reference and the clock
-generator are schematics with junction areas and estimated wire loads, and
-the wires between the cells are estimates in ``benches/wires.inc``. The
-sign-off's own table calls such a run "on the schematic" for that reason.
-Records of earlier sections that were made before the network was drawn say
-so.
+sections 5.2 and 5.3 every cell (reference, clock generator, both OTAs and
+the switched-capacitor network) is the netlist extracted from its drawn
+layout, and the wires between the cells are estimates in
+``benches/wires.inc``. Records of earlier sections that were made before the
+cells were drawn say so.
 
 2. Features
 ===========
@@ -76,15 +79,15 @@ The blocks are listed in the table below.
      - View in the runs below
    * - sigzbp_ref
      - beta-multiplier reference with start-up and power-down, vcm from the
-       reference current
-     - schematic
+       reference current, hf units
+     - extracted layout (capacitance)
    * - sigzbp_ota
      - folded-cascode OTA with switched-capacitor CMFB, common-centroid input
        pair
      - extracted layout (capacitance)
    * - sigzbp_clkgen
      - non-overlapping two-phase generator with delayed phases and smp
-     - schematic
+     - extracted layout (capacitance)
    * - sigzbp_scnet
      - transmission gates, cap_mim_m3_1 array with its dummy ring, reset
        gates and pd inverters
@@ -118,13 +121,17 @@ The top cell ``sigzbp`` has the ports below.
      - filtered carrier, valid at the end of phase 1, for 1 pF on each side
    * - clk
      - input
-     - 500 kHz, 50% duty, CMOS levels, phase 1 follows clk high
+     - fs = 10 fo: 500 kHz for the 50 kHz carrier, 50 kHz and 1 MHz in the
+       other modes, 50% duty, CMOS levels, phase 1 follows clk high
    * - smp
      - output
      - ADC sampling clock, high in phase 1
    * - pd
      - input
      - power-down, active high
+   * - hf
+     - input
+     - high in the 100 kHz mode, raises both OTAs' bias
 
 4. Operation
 ============
@@ -167,6 +174,41 @@ The input is not sampled by a switch, but the filter is a sampled system, so
 a tone near 450 kHz (the clock rate less the carrier) aliases onto the carrier
 with nearly the passband gain (section 7). The electrode network or an RC
 ahead of the channel must attenuate such interference.
+
+4.4 Carrier modes
+-----------------
+
+The filter's frequencies scale with its clock, so the mode is the clock.
+Every ratio, Q and the passband gain stay as at 500 kHz, fo and its window
+scale with fs, and every time (decay, start-up, the benches' records) scales
+with the clock period. The modes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carrier
+     - clk
+     - hf
+     - Decay time constant
+   * - 5 kHz
+     - 50 kHz
+     - low
+     - 408 us
+   * - 50 kHz
+     - 500 kHz
+     - low
+     - 40.8 us
+   * - 100 kHz
+     - 1 MHz
+     - high
+     - 20.4 us
+
+At 1 MHz a phase lasts 0.48 us, in which the OTAs at the 50 kHz bias do not
+settle at ss_cold. hf high switches a further unit onto each reference
+output, which raises both OTAs' bias by 1.69 at ss_cold, 1.79 at tt and 1.88
+at ff_hot. At 5 kHz a phase lasts 10 us, and the common-mode loops settle in
+about 14 clock periods whatever the clock, so the output should be read from
+25 periods (0.5 ms) after pd falls.
 
 5. Electrical characteristics
 =============================

@@ -1237,7 +1237,12 @@ loads (254 to 263 fF against 172 to 196 fF). No row is missed: the smallest
 gap is 6.5 ns at ff_hot and the largest gap or delay 12.8 ns at ss_cold, at
 both clocks, against 5 and 25 ns. The delay eats into the phases at
 fs = 1 MHz, so smaller delay capacitors are the first step if the 100 kHz
-mode needs more settling time. In the bench, a ">" inside a control-block
+mode needs more settling time. The delay capacitors were then halved to
+2 x 2 um, which brings the lag to 4.6, 8.6 and 3.1 ns and gives each phase
+at fs = 1 MHz about 4 ns more at ss_cold (clkgen bench of
+``signoff/sigzbp_clkgen.toml``). The gap is unchanged, and at the crossing of
+ff, -20 C and 1.98 V, where the gap-setting nfets are fastest, it is 5.24 ns
+against the 5 ns row. In the bench, a ">" inside a control-block
 let was read by ngspice as an output redirect and voided the first run, so
 the deck compares with gt and lt.
 
@@ -1307,7 +1312,15 @@ before note 34 except where noted).
 
 Raising one OTA alone does no better than raising both by half the factor,
 because OTA1 must return s1 to ground before the k4 + k6 branch opens. The
-factor is 1.875, with figures in the datasheet. The supply current with hf
+first units were switched into the cascode's source, where at ss_cold a
+nominal 1.875 gave only 1.62, because the extra current squeezed the
+cascode and the 7 um fingers of the units carry less current per width
+than the mirror's 4 um ones. The units now feed the outputs directly, 30/2
+each, which raises the bias by 1.69 at ss_cold, 1.79 at tt and 1.88 at
+ff_hot (startup bench of ``signoff/sigzbp_ref.toml``), and with the clock
+generator's shorter delay (note 36) ss_cold reads 98.06 kHz, Q 6.937 and
+12.23 dB (``signoff sim signoff/sigzbp.toml ringdown_100k tone_100k``),
+with figures of every corner in the datasheet. The supply current with hf
 high then misses the project's 350 uA at ff_hot, where the reference's
 current is 43% above typical because a beta multiplier holds its gm, not its
 current, over the corners. At ff_hot the channel takes 310.7 uA with hf low,

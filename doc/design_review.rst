@@ -264,11 +264,11 @@ faults below and none in the other changes.
        output is 41.1 dB, and 54.0 dB at 1.75 V, against its 66 dB floor. The
        high-side PMOS cascode has 0.08 V across it. The channel still holds,
        with tone gain 11.69 dB and HD3 -63.5 dBc.
-     - Not fixed. The PMOS sources need lower overdrive or their bias a
-       smaller margin, which costs noise or the ss_cold headroom. Listed as
-       ``crossing_ota_gain`` in ``signoff/pending``.
-     - The ota_gain bench at that crossing, and the tone bench there
-       (reviewer's runs, recorded in design note 18).
+     - Fixed. The PMOS sources are standard-threshold devices of the same
+       gate area, the cascodes and sinks wider and the bias diodes resized,
+       which costs about 6 uVrms of noise at ff_hot (design note 34).
+     - The ota_gain row of ``signoff/sigzbp_ota.toml`` at its locked corner
+       ff_hot_lowv: 71.0 dB (it read 41.1 dB before), and 75.2 dB at ss_cold.
    * - AR2
      - minor
      - In the supply fit at ss_cold the free ring can settle away from the
@@ -291,8 +291,9 @@ faults below and none in the other changes.
 The plan's second part (the network, reference and clock generator drawn,
 the macro with its LEF, and the 5 kHz and 100 kHz modes) was reviewed by
 reading, with rule values taken from the kit's Magic and KLayout decks. The
-network is drawn now. Findings that belong to the modes or to the macro have
-no run yet and stand in ``signoff/pending``.
+network, reference and clock generator are drawn now and the modes are
+built. Findings that belong to the macro have no run yet and stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -320,10 +321,16 @@ no run yet and stand in ``signoff/pending``.
      - major
      - At fs = 1 MHz a ring-down on the landed channel reads 94.93 kHz and
        Q 7.82 at ss_cold. OTA2 does not settle in 0.45 us at the 50 kHz bias.
-     - The hf input and a second pair of reference mirrors, sized by a step
-       bench at 1 MHz.
-     - Not run yet. It belongs to the carrier modes, which are built after
-       the drawn reference. Listed as ``mode_100k``.
+     - hf switches a further 30/2 unit onto each reference output, which
+       raises both OTAs' bias by 1.69 at ss_cold, 1.79 at tt and 1.88 at
+       ff_hot. The OTAs set the settling time, the switches add about 0.1%,
+       so the switches keep their sizes (design note 37).
+     - ``benches/settling.sp`` (``make settling``) holds phase 1 and phase 2
+       of a period at fs = 1 MHz and prints OTA2's, OTA1's and each sampling
+       branch's error at the end of a normal phase, and the switches' share.
+       The rows fo_100k, q_100k, gain_100k and idd_hf of
+       ``signoff/sigzbp.toml`` run at every corner. idd_hf misses 350 uA at
+       ff_hot (``sigzbp:spec:idd_hf``).
    * - RV3
      - major
      - A chip strap on met5 across one half of the array couples about 18 fF
@@ -336,22 +343,25 @@ no run yet and stand in ``signoff/pending``.
      - major
      - Ideal wire-load capacitors in spice/ fail the macro's LVS, and wiring
        between leaves is never extracted while the channel lists leaves only.
-     - Fixed for the network. Its own wiring is extracted, and the estimates
-       of the wires between leaves moved to ``benches/wires.inc``, which
-       every channel deck includes. The reference and clock generator keep
-       their own estimates until they are drawn.
-     - The network's LVS match. ``test_no_ideal_element_in_the_ip`` in
-       ``tests/test_netlists.py`` fails on any R, C or L in the netlists of
-       the drawn leaves, the biquad and the top. Every locked row on the
-       extracted macro is still to come with the macro
-       (``macro_extracted_rows``).
+     - Fixed for every leaf. Each is drawn and extracted, its schematic
+       carries no wire estimate, and the estimates of the wires between
+       leaves are in ``benches/wires.inc``, which every channel deck
+       includes.
+     - The LVS match of every leaf. ``test_no_ideal_element_in_the_ip`` in
+       ``tests/test_netlists.py`` fails on any R, C or L in any netlist of
+       spice/. Every locked row on the extracted macro is still to come with
+       the macro (``macro_extracted_rows``).
    * - RV5
      - minor
      - Scaling the 50 kHz limits by fs/500 kHz asks 23 to 25 dB and Q of 10 to
        14 at 100 kHz.
-     - fo and its window scale, Q and gain keep their limits.
-     - Not run yet. The fitter tests at fs = 50 kHz and 1 MHz come with the
-       mode benches (``mode_5k``, ``mode_100k``).
+     - fo and its window scale, Q and gain keep their limits, times scale by
+       500 kHz/fs.
+     - ``test_ringdown_of_the_ideal_filter_scales_with_the_clock`` in
+       ``tests/test_measure.py`` fits the ideal impulse response at
+       fs = 50 kHz, 500 kHz and 1 MHz (5.002, 50.02 and 100.04 kHz, Q 6.41,
+       decay 408, 40.8 and 20.4 us). The mode rows of
+       ``signoff/sigzbp.toml`` hold Q to 5 to 7 and gain to 12 +-0.5 dB.
    * - RV6
      - minor
      - The plan budgeted CI at 40 minutes, above the aim of 30.
@@ -364,8 +374,10 @@ no run yet and stand in ``signoff/pending``.
      - The switched-capacitor CMFB needs about 14 clock periods, which is
        280 us at fs = 50 kHz.
      - Start-up is budgeted in clock periods, 25 of them.
-     - Not run yet. The 5 kHz mode's benches release pd 25 periods before
-       they measure (``mode_5k``).
+     - The 5 kHz tone fit starts 25 periods after pd falls
+       (``tone_post.py --start 25``), and the ring-down's quiet record 27
+       periods after. Every bench time counts clock periods
+       (``records.Mode``, ``test_a_mode_scales_frequencies_with_the_clock_and_times_with_its_period``).
 
 7. Review of the changes made while drawing the network
 =======================================================
@@ -459,3 +471,81 @@ below. DN2 and DN3 belong to the macro, which repacks the network.
      - The repack keeps each top-plate lane over its own column. Where that
        does not bring the figure under budget it stays listed.
      - Not run yet. Listed as ``scnet_summing_wiring``, for the macro.
+
+9. Review of the changes made for the drawn leaves and the carrier modes
+========================================================================
+
+The hf raise and how its factor was chosen, the supply current with hf high,
+the OTA's standard-threshold sources, the drawn clock generator's delays and
+the mode decks with their records were reviewed by a reviewer who had only
+the specification, the plan and these changes. It read the netlists, decks,
+post scripts and configurations, and ran 21 DC and AC runs of single blocks
+on the extracted reference and OTA, but no transient of the channel. It
+found the faults below and none in the mode decks' parameter order, the
+clock check of the post scripts, the 5 kHz step ceiling, the hf raise
+figures, the loop stability with hf high at four corners, or start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - MC1
+     - major
+     - With hf high the OTA's gain at +-0.2 V of output is 65.2 dB at
+       ff_hot, 56.2 dB at ff, 85 C, 1.62 V and 65.4 dB at ss, 85 C, 1.62 V,
+       against the plan's 66 dB over the swing (77.6 and 70.7 dB with hf
+       low). The raise multiplies a reference current that is already 2.7
+       times the design's at ff_hot, and the cascode bias diodes follow it,
+       so the low output leaves the NMOS cascode 0.14 V.
+     - Not fixed. A raise that tops the bias up to a floor instead of
+       multiplying it would leave the fast corners alone, where the
+       hf-low bias already settles faster than ss_cold with hf high. Listed
+       as ``hf_ota_gain``.
+     - The reviewer's DC and AC runs of the ota_gain deck with hf tied
+       high. The mode rows at ff_hot hold (CI figures in the datasheet).
+   * - MC2
+     - major
+     - At fs = 1 MHz and ss_cold, fo is 2.1% and Q 8.8% from 100.04 kHz and
+       6.41, against the plan's 1% and 4%, and Q is 0.028 under its limit
+       of 7, inside the 0.5% that the transient options may move Q.
+       ``make accuracy`` holds the options at 500 kHz only.
+     - The clock generator's delay capacitors halved (2 x 2 um), which
+       shortens the delayed phases' lag at ss_cold from 12.3 to 8.6 ns and
+       gives each phase about 4 ns more. The accuracy of the 1 MHz records
+       is not checked yet (``accuracy_1mhz``).
+     - The q_100k row at ss_cold in CI. No reltol 1e-4 run at 1 MHz and no
+       mismatch sample at 1 MHz yet.
+   * - MC3
+     - major
+     - The plan's demodulator adds 20 uA with hf high, and the channel alone
+       takes 343.5 uA at tt there, so the 350 uA row cannot hold with it.
+     - Not fixed. It belongs to the demodulator's step, and the floor-type
+       raise of MC1 would leave room for it. Listed as ``hf_current_iq``.
+     - Not run yet.
+   * - MC4
+     - minor
+     - The figure for ff_hot with hf high was an estimate ("about 490 uA"),
+       and the open item had none. DC runs give about 528 uA.
+     - The open item carries the CI figure.
+     - The idd_hf row at ff_hot in CI.
+   * - MC5
+     - minor
+     - The mode benches add 1020 clock periods to CI, 29 to 34 minutes of
+       CPU over the 126.5 of the last clean-clone CI, which is past the
+       150-minute aim.
+     - The supply current with hf high is read in the 100 kHz tone run,
+       over its last 40 periods, so no separate current run is made.
+     - The CI's user and system time, in the README.
+   * - MC6
+     - minor
+     - Nothing runs the clock generator at ff, -20 C, 1.98 V, where its
+       gap-setting nfets carry 1.47 times their ff_hot current, so the gap
+       could fall under the 5 ns row.
+     - The crossing ff_cold_highv joins ``make crossings``.
+     - ``signoff sim signoff/outside/sigzbp_outside.toml clkgen --corner
+       ff_cold_highv``: smallest gap 5.24 ns, delay 2.88 ns, at both clocks.

@@ -94,7 +94,7 @@ CENTRE = [
 ]
 
 # MIM side in um by top plate net; every bottom plate is on vss
-CAPS = {"delay#_slow_a": 3, "delay#_slow_b": 3, "feedback#_slow_a": 4, "feedback#_slow_b": 4}
+CAPS = {"delay#_slow_a": 2, "delay#_slow_b": 2, "feedback#_slow_a": 4, "feedback#_slow_b": 4}
 
 
 def phase(stages, own, other):

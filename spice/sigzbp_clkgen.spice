@@ -41,14 +41,14 @@ xmp_smp              smp               drive1            vdd          vdd sky130
 * ------------------------------------------------------------ phase 1 delayed
 * Each cell discharges a MIM through a long nfet. The cells are fed from early1_b so the slow,
 * nfet-timed edge is the falling edge of the phase, which varies least over the corners.
-xmn_delay1_slow_a    delay1_slow_a     early1_b          vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, about 1.8 ns at tt
+xmn_delay1_slow_a    delay1_slow_a     early1_b          vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, sets the delay with its 8 fF
 xmp_delay1_slow_a    delay1_slow_a     early1_b          vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ recharge, off the critical edge
-xc_delay1a           delay1_slow_a     vss               sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF
+xc_delay1a           delay1_slow_a     vss               sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF
 xmn_delay1_mid       delay1_mid        delay1_slow_a     vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_delay1_mid       delay1_mid        delay1_slow_a     vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn_delay1_slow_b    delay1_slow_b     delay1_mid        vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, about 1.8 ns at tt
+xmn_delay1_slow_b    delay1_slow_b     delay1_mid        vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, sets the delay with its 8 fF
 xmp_delay1_slow_b    delay1_slow_b     delay1_mid        vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ recharge, off the critical edge
-xc_delay1b           delay1_slow_b     vss               sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF
+xc_delay1b           delay1_slow_b     vss               sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF
 xmn_late1_b          late1_b           delay1_slow_b     vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_late1_b          late1_b           delay1_slow_b     vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * splitter and drivers, as for p1
@@ -101,14 +101,14 @@ xmp_p2_b             p2_b              pass2             vdd          vdd sky130
 * ------------------------------------------------------------ phase 2 delayed
 * Each cell discharges a MIM through a long nfet. The cells are fed from early2_b so the slow,
 * nfet-timed edge is the falling edge of the phase, which varies least over the corners.
-xmn_delay2_slow_a    delay2_slow_a     early2_b          vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, about 1.8 ns at tt
+xmn_delay2_slow_a    delay2_slow_a     early2_b          vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, sets the delay with its 8 fF
 xmp_delay2_slow_a    delay2_slow_a     early2_b          vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ recharge, off the critical edge
-xc_delay2a           delay2_slow_a     vss               sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF
+xc_delay2a           delay2_slow_a     vss               sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF
 xmn_delay2_mid       delay2_mid        delay2_slow_a     vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_delay2_mid       delay2_mid        delay2_slow_a     vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn_delay2_slow_b    delay2_slow_b     delay2_mid        vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, about 1.8 ns at tt
+xmn_delay2_slow_b    delay2_slow_b     delay2_mid        vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, sets the delay with its 8 fF
 xmp_delay2_slow_b    delay2_slow_b     delay2_mid        vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ recharge, off the critical edge
-xc_delay2b           delay2_slow_b     vss               sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF
+xc_delay2b           delay2_slow_b     vss               sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF
 xmn_late2_b          late2_b           delay2_slow_b     vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_late2_b          late2_b           delay2_slow_b     vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * splitter and drivers, as for p2
