@@ -581,8 +581,8 @@ highest at ss_cold.
 5.8 Area
 --------
 
-The table below gives the bounding box of each drawn cell. The reference and
-the clock generator are not drawn yet.
+The table below gives the bounding box of each drawn cell, as its layout
+script reports it in the clean-clone CI of commit af40339.
 
 .. list-table::
    :header-rows: 1
@@ -590,22 +590,30 @@ the clock generator are not drawn yet.
    * - Cell
      - Size (um)
      - Area (um2)
-     - Run
-   * - sigzbp_ota
-     - 101.8 x 190.1
-     - 19 349
-     - sign-off run of commit 155e331
+     - Plan (um2)
+   * - sigzbp_ref
+     - 91.4 x 103.2
+     - 9 428
+     - 8 000
+   * - sigzbp_clkgen
+     - 77.7 x 32.7
+     - 2 543
+     - 3 000
+   * - sigzbp_ota, each of two
+     - 101.8 x 205.1
+     - 20 876
+     - 19 000
    * - sigzbp_scnet
      - 438.0 x 397.6
      - 174 160
-     - sign-off run of sigzbp_scnet, CI of commit 2ad2a68
+     - 130 000
 
 The network holds 884 units of 7 x 7 um at a pitch of 8.48 um, the ring of
 dummies around each half and the columns' own dummies, and two switch blocks
-a half with their tracks. It is almost twice the 0.09 mm2 that the plan
-budgeted, because columns of unequal length leave dummies beside them and the
-switch blocks and channels take 36% of the height (open item
-``scnet_area``).
+a half with their tracks. It is over its budget because columns of unequal
+length leave dummies beside them and the switch blocks and channels take 36%
+of the height (open item ``scnet_area``). The leaves add up to 0.228 mm2
+before the macro's wiring. Area does not bind.
 
 5.9 Switched-capacitor network
 ------------------------------
@@ -675,6 +683,104 @@ The drawn network is shown below (``make layout`` from the GDS).
 
 .. image:: sigzbp_scnet_layout.png
    :alt: sigzbp_scnet, drawn layout
+
+5.10 Reference and clock generator
+----------------------------------
+
+The reference is drawn by ``layout/sigzbp_ref.py``. The K = 4 group and its
+unit device form one row with the unit at the centre, and the output, vcm,
+hf and core pfets are half units in two rows, the second the first reversed,
+so every mirror's centroid lies on the array's centre. The two poly
+resistors lie side by side between dummies tied to vss, and the MIM
+capacitors sit over the rows. Its own configuration runs the start-up bench
+on the extracted reference alone (a 1 ms supply ramp from 0 V, a pd pulse,
+then hf raised). The table below gives its figures from
+``signoff sim signoff/sigzbp_ref.toml startup`` on commit 4ea06b6, extracted
+layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Output current after ramp and after pd (uA)
+     - 5 to 20
+     - 10.25
+     - 7.46
+     - 14.74
+   * - Output current with hf high (uA)
+     - none
+     - 18.39
+     - 12.62
+     - 27.71
+   * - Raise with hf high
+     - none
+     - 1.79
+     - 1.69
+     - 1.88
+   * - vcm (V)
+     - none
+     - 0.813
+     - 0.785
+     - 0.874
+
+The clock generator is drawn by ``layout/sigzbp_clkgen.py``. Phase 1 is the
+mirror image of phase 2 about the clock gating, the p and p_b drivers of each
+phase are mirror images about their supply stripe, and the delay MIMs of each
+half share one vss plate. Its own configuration drives it at 500 kHz and
+1 MHz, each phase line loaded by the gates of the extracted network's and
+OTAs' switches on it (112 to 203 fF, ``benches/clkgen_loads.inc``) and 60 fF
+of wire. The table below gives its figures from ``signoff sim
+signoff/sigzbp_clkgen.toml clkgen`` on commit af40339, extracted layout,
+worst of both clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Smallest non-overlap gap (ns)
+     - 5 to 25
+     - 8.26
+     - 12.79
+     - 6.50
+   * - Delay of the delayed phases (ns)
+     - at most 25
+     - 4.59
+     - 8.62
+     - 3.09
+   * - Skew of a phase and its complement (ns)
+     - none
+     - 0.26
+     - 0.35
+     - 0.15
+   * - smp lead on phase 2 (ns)
+     - none
+     - 12.3
+     - 18.6
+     - 9.7
+   * - Supply current at 500 kHz / 1 MHz (uA)
+     - none
+     - 2.5 / 4.9
+     - 2.2 / 4.4
+     - 3.8 / 6.7
+
+At ff, -20 C and 1.98 V, where its gap-setting nfets are fastest, the gap is
+5.24 ns and the delay 2.88 ns (``make crossings`` corner ff_cold_highv,
+clock generator alone). The delay misses the plan's 3 ns at tt and ss_cold,
+which stands in the open items.
+
+.. image:: sigzbp_ref_layout.png
+   :alt: sigzbp_ref, drawn layout
+
+.. image:: sigzbp_clkgen_layout.png
+   :alt: sigzbp_clkgen, drawn layout
 
 6. Typical characteristics
 ==========================
@@ -837,9 +943,11 @@ the open items.
 ===============
 
 CI runs ``make test`` from ``.ci/run``: the design, measurement, model and
-layout tests, then ``signoff run`` on ``signoff/sigzbp.toml``,
-``signoff/sigzbp_ota.toml`` and ``signoff/sigzbp_scnet.toml``. Four faults
-are planted in copies of the project, and each must fail its check.
+layout tests, then ``signoff run`` on ``signoff/sigzbp.toml`` and on the
+configurations of the four drawn cells, ``signoff/sigzbp_ref.toml``,
+``signoff/sigzbp_clkgen.toml``, ``signoff/sigzbp_ota.toml`` and
+``signoff/sigzbp_scnet.toml``. Six faults are planted in copies of the
+project, and each must fail its check.
 
 .. list-table::
    :header-rows: 1
@@ -852,8 +960,8 @@ are planted in copies of the project, and each must fail its check.
      - function_tt
    * - cascode_diode_short
      - the OTA's NMOS cascode bias diode drawn and netlisted at l = 2
-       instead of 11, so both views agree and LVS passes
-     - model_ota_gain (55 to 56 dB)
+       instead of 6.5, so both views agree and LVS passes
+     - model_ota_gain (65.3 dB at tt in a run on the patched copy)
    * - pair_drain_crossed
      - one half of the input pair drained into the other fold node in the
        layout
@@ -861,14 +969,24 @@ are planted in copies of the project, and each must fail its check.
    * - c2_bottom_on_v1
      - C2's bottom plates wired to v1p, as C1's are, in the network's layout
      - LVS
+   * - hf_switch_gate_on_hf
+     - the second output's hf switch gated by hf instead of hf_b in the
+       reference's layout, so with hf low that unit already feeds ib2
+     - LVS
+   * - delay_cap_on_mid
+     - each delay chain's second capacitor on the chain's middle node
+       instead of its slow node in the clock generator's layout
+     - LVS
 
 9. What is not covered
 ======================
 
 - Noise is an estimate from .noise and folded kT/C, not a measurement.
-- The OTA and the switched-capacitor network are drawn and extracted. The
-  reference and the clock generator are schematics, the wires between the
-  cells are estimates, and no macro is drawn yet.
+- Every cell is drawn and extracted, but the wires between the cells are
+  estimates and no macro is drawn yet.
+- The 5 kHz and 100 kHz modes have fo, Q, gain and current rows on the
+  transistors. Their HD3, rejection and offset are records of ``make modes``,
+  and the real-number model runs at 500 kHz only.
 - The channel has no synthesised logic, so there is no logic bench or
   place-and-route flow.
 - The supply tone is applied at 50 kHz alone. Other ripple frequencies, and

@@ -1342,4 +1342,9 @@ whatever the clock. The ring-down reads 5.0017, 5.0002 and 5.0026 kHz and Q
 ss_cold and ff_hot (``signoff sim signoff/sigzbp.toml ringdown_5k tone_5k``
 on the tree before note 34's OTA). The off switches leak more in a 10 us
 phase at ff_hot, but the halves match, so without mismatch the tone's output
-offset is 0.07 uV. The offset with mismatch samples is in the datasheet.
+offset is 0.07 uV. On two fixed-seed mismatch samples it is 0.59 and
+0.95 mV against the plan's 10 mV (``make modes``, commit 4ea06b6).
+``make modes`` on the same commit also gives each mode's HD3 on 150-period
+tones and its supply rejection on two mismatch samples, which the datasheet
+lists. At 100 kHz and ss_cold HD3 is -59.7 dBc and rejection 59.2 dB at
+worst, the lowest of any mode, because the OTAs are still settling there.

@@ -2,6 +2,8 @@
 
 sigzbp is a fully differential switched-capacitor band-pass front end for the bioimpedance channel of a wearable body-monitoring chip on SKY130 (sky130A). It selects the 50 kHz excitation carrier with 12 dB of gain and a Q of 6, sampled at 500 kHz, while the chip's clocked digital core shares its 1.62 to 1.98 V supply. Supply rejection is the design problem, so every supply path is kept common-mode: the clock drivers, the bias and vcm act on both halves alike, every branch is switched bottom-plate first, vcm is built from the reference current so that it does not follow vdd, and power-down holds every capacitor plate at vss.
 
+The same circuit serves the 5 kHz and 100 kHz carriers of multi-frequency bioimpedance analysis at fo = fs/10, clocked at 50 kHz and 1 MHz. In the 100 kHz mode the hf input raises both OTAs' bias so that they settle in the shorter phases. Every cell (reference, clock generator, OTAs and switched-capacitor network) is drawn by its own klayout.db script and simulated as its extracted netlist.
+
 The filter is the high-Q biquad of Johns and Martin (Analog Integrated Circuit Design, chapter "Switched-Capacitor Circuits", section on biquads) with k1 = 0, designed by a prewarped bilinear transform with fo/fs = 1/10. Both integrators take charge in phase 1 and every switched branch samples in phase 2. The design script computes the filter from the netlist's own branches, corrects the ratios for the OTA's gain, the summing-node wiring and the continuous input, and writes the drawn capacitors.
 
 ```
@@ -60,13 +62,14 @@ The top cell `sigzbp` (spice/sigzbp.spice) has the ports below.
 | vss | supply | ground, the only substrate tie |
 | inp, inn | input | carrier from the sensing electrodes, any common mode within the supply |
 | outp, outn | output | filtered carrier for a 1 pF sampling load on each side |
-| clk | input | 500 kHz, 50% duty, CMOS levels; phase 1 follows clk high |
+| clk | input | fs = 10 fo: 500 kHz for the 50 kHz carrier, 50 kHz and 1 MHz in the other modes, 50% duty, CMOS levels; phase 1 follows clk high |
 | smp | output | ADC sampling clock, high in phase 1; the ADC samples outp - outn on its falling edge, which follows the falling edge of clk by a few ns and leads the rise of phase 2 by 8 ns or more |
 | pd | input | power-down, active high; holds vcm and every capacitor plate at vss |
+| hf | input | high in the 100 kHz mode (clk at 1 MHz); raises both OTAs' bias |
 
 ## 3 Use
 
-`make` simulates the whole channel at the typical corner and prints its figures. `make test` runs what CI runs: the design and measurement tests, then `signoff run` on every configuration in signoff/, then the list of open items. Both install the Python packages of requirements.txt when they are missing, and build the GDS of the OTA and of the switched-capacitor network from layout/sigzbp_ota.py and layout/sigzbp_scnet.py with `$PYTHON_EXE`, which must have the klayout module.
+`make` simulates the whole channel at the typical corner and prints its figures. `make test` runs what CI runs: the design and measurement tests, then `signoff run` on every configuration in signoff/, then the list of open items. Both install the Python packages of requirements.txt when they are missing, and build the GDS of the four drawn cells from layout/sigzbp_ref.py, layout/sigzbp_clkgen.py, layout/sigzbp_ota.py and layout/sigzbp_scnet.py with `$PYTHON_EXE`, which must have the klayout module.
 
 ```
 make
@@ -75,15 +78,15 @@ make test
 
 The project needs `signoff`, the sign-off command installed on the design machine, with ngspice and the sky130A kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make caps` reruns the design script and rewrites `spice/sigzbp_caps.spice`, from which the network's layout takes its unit counts. `make extracted` extracts the drawn network and rewrites the wiring table `python/sigzbp/scnet_extracted.txt` that the design script reads.
 
-Runs that CI does not make are make targets, each writing under build/: `make sweeps` (the model's frequency response, HD3 against amplitude, long spectrum, two-tone and alias records at tt and ss_cold), `make mismatch` (16 supply samples at ss_cold, 8 ringdown and tone samples at tt), `make crossings` (each block's shortest bench at the crossings of the ranges), `make step` (OTA charge-step overshoot), `make reset` (start from a V1 state of +-0.4 V) and `make ripple` (10 against 20 mV of supply tone). `make accuracy` runs the ring-down, tone, channel and supply benches at tt and ss_cold, and the network's ratio bench, at the accuracy reference (reltol 1e-4 with gear and the default trtol and chgtol), at the options of the first sign-off and at the configurations' own, and fails when a row of the chosen options lies outside its tolerance (`make -j 6 accuracy` runs the channel's runs side by side). `make profile`, after `make signoff`, runs every deck of that sign-off at one corner again with ngspice's counters and writes the CPU, timepoints and Newton iterations of each to build/profile.md. `make plots` draws the datasheet's plots from finished runs and installs matplotlib if it is missing. The model needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs. The results are recorded in the datasheet and in doc/design_notes.rst.
+Runs that CI does not make are make targets, each writing under build/: `make sweeps` (the model's frequency response, HD3 against amplitude, long spectrum, two-tone and alias records at tt and ss_cold), `make mismatch` (16 supply samples at ss_cold, 8 ringdown and tone samples at tt), `make crossings` (each block's shortest bench at the crossings of the ranges), `make step` (OTA charge-step overshoot), `make settling` (the OTAs' and branches' settling error at the end of each phase at fs = 1 MHz, at ss_cold and ff_hot), `make modes` (HD3 on 150-period tones, supply rejection on two mismatch samples and the 5 kHz mode's output offset, in the 5 kHz and 100 kHz modes), `make reset` (start from a V1 state of +-0.4 V) and `make ripple` (10 against 20 mV of supply tone). `make accuracy` runs the ring-down, tone, channel and supply benches at tt and ss_cold, and the network's ratio bench, at the accuracy reference (reltol 1e-4 with gear and the default trtol and chgtol), at the options of the first sign-off and at the configurations' own, and fails when a row of the chosen options lies outside its tolerance (`make -j 6 accuracy` runs the channel's runs side by side). `make profile`, after `make signoff`, runs every deck of that sign-off at one corner again with ngspice's counters and writes the CPU, timepoints and Newton iterations of each to build/profile.md. `make plots` draws the datasheet's plots from finished runs and installs matplotlib if it is missing. The model needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs. The results are recorded in the datasheet and in doc/design_notes.rst.
 
 ## 4 Files
 
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the capacitors written by the design script |
-| layout/ | klayout.db scripts of the OTA's and the network's layouts, and the script that draws their pictures |
-| benches/ | ngspice decks, one a figure group, with their post scripts, and the estimated wires between the cells (wires.inc) |
+| layout/ | klayout.db scripts of the four drawn cells, and the script that draws their pictures |
+| benches/ | ngspice decks, one a figure group, with their post scripts; the bodies that the carrier modes' decks share (*.inc); the estimated wires between the cells (wires.inc); the phase-line loads of the clock generator's bench (clkgen_loads.inc, written by python/sigzbp/phase_loads.py from the extracted network and OTA) |
 | python/sigzbp/ | design script, charge model of the netlist, measurement code, noise estimate, model runner and sweeps |
 | sv/ | real-number SystemVerilog model of the channel and its testbench |
 | tests/ | tests of the design script, the measurement code and the model, and the planted faults |
