@@ -38,18 +38,21 @@ cells were drawn say so.
 2. Features
 ===========
 
-- Centre frequency 49.82 to 50.03 kHz and ring-down Q 6.42 to 6.49 over
+- Centre frequency 49.84 to 50.03 kHz and ring-down Q 6.43 to 6.50 over
   process, 1.62 to 1.98 V and -20 to 85 C, untrimmed
-- Passband gain 11.98 to 12.02 dB at 50 kHz
-- Supply rejection of 62.7 dB or more for a 20 mV, 50 kHz supply tone, worst
+- Passband gain 11.98 to 12.03 dB at 50 kHz
+- Supply rejection of 59.3 dB or more for a 20 mV, 50 kHz supply tone, worst
   over corners and four mismatch samples at each
-- HD3 of -71.8 dBc or better at 200 mVpp differential input
-- 222 uA at 1.8 V and 27 C, 5.8 nA in power-down
-- Input-referred noise of 69.2 uVrms or less over 40 to 60 kHz (estimate)
-- Drawn OTA with its common-mode feedback, 19349 um2, and drawn
-  switched-capacitor network, 0.174 mm2, both extracted in every channel run
+- HD3 of -71.6 dBc or better at 200 mVpp differential input
+- 208 uA at 1.8 V and 27 C, 5.9 nA in power-down
+- Input-referred noise of 75.0 uVrms or less over 40 to 60 kHz (estimate)
+- 5 kHz and 100 kHz carrier modes on the same circuit, clocked at 50 kHz and
+  1 MHz, with fo, Q and gain held at every corner
+- Every cell drawn and extracted in every channel run: reference 9428 um2,
+  clock generator 2543 um2, two OTAs of 20876 um2, switched-capacitor
+  network 0.174 mm2
 - Real-number SystemVerilog model (``sv/sigzbp_model.sv``) whose centre
-  frequency agrees with the transistors within 0.35% at every corner
+  frequency agrees with the transistors within 0.33% at every corner
 
 3. Block diagram and ports
 ==========================
@@ -148,8 +151,8 @@ follows clk high.
 
 The output is valid at the end of phase 1. smp is high in phase 1, and the
 ADC must sample ``outp - outn`` on the falling edge of smp. That edge leads
-the rise of phase 2 by 10.3 ns or more at the crossings of the ranges
-(section 5.6). Each output may carry a 1 pF sampling capacitor, which the
+the rise of phase 2 by 7.7 ns or more, the least at ff, -20 C and 1.98 V
+(drawn clock generator, section 5.10). Each output may carry a 1 pF sampling capacitor, which the
 benches connect through a transmission gate while smp is high.
 
 4.2 Power-down and start
@@ -161,7 +164,7 @@ so at vss. The channel therefore leaves power-down with no differential
 charge to ring out. After pd falls the reference starts, the CMFB brings
 both integrators to vcm, and the benches read the output from 10 us after the
 release. The reference current after a slow supply ramp and after pd is
-released is 7.43 to 14.6 uA (section 5.2).
+released is 7.46 to 14.7 uA (section 5.2).
 
 4.3 Electrode interface
 -----------------------
@@ -219,7 +222,7 @@ about 14 clock periods whatever the clock, so the output should be read from
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow process, high
 R and C) and ff_hot (1.98 V, 85 C, fast process, low R and C). The figures of
 sections 5.2 and 5.3 come from ``signoff run signoff/sigzbp.toml``, run by
-``.ci/run`` on a clean clone of commit eb685bf, unless a row names another
+``.ci/run`` on a clean clone of commit af40339, unless a row names another
 run. Supply rejection takes four fixed-seed mismatch samples at each corner,
 and the table gives the worst.
 
@@ -240,85 +243,87 @@ limit. Every binding row is met.
      - Unit
    * - Carrier gain, sensor model to ADC load
      - 11.5 to 12.5
-     - 11.96
      - 11.97
-     - 12.01
+     - 11.97
+     - 12.02
      - dB
    * - Centre frequency, ring-down fit
      - 48.5 to 51.5
-     - 50.01
-     - 49.82
+     - 50.02
+     - 49.84
      - 50.03
      - kHz
    * - Q, ring-down fit
      - 5 to 7
-     - 6.42
-     - 6.49
-     - 6.42
+     - 6.43
+     - 6.50
+     - 6.43
      -
    * - Passband gain at 50 kHz
      - 11.5 to 12.5
-     - 11.97
-     - 11.99
-     - 12.02
+     - 11.98
+     - 12.00
+     - 12.03
      - dB
    * - HD3 at 200 mVpp differential
      - at most -55
-     - -80.9
-     - -72.3
-     - -90.3
+     - -73.5
+     - -73.0
+     - -71.6
      - dBc
    * - Supply rejection, 20 mV at 50 kHz, worst of 4 samples
      - at least 40 (stretch 55)
-     - 64.4
-     - 64.0
-     - 64.1
+     - 63.6
+     - 62.2
+     - 59.3
      - dB
    * - Input-referred noise, 40 to 60 kHz, estimate
      - at most 80 (stretch 50)
-     - 61.6
-     - 55.6
-     - 69.2
+     - 66.4
+     - 59.0
+     - 75.0
      - uVrms
    * - Supply current, clocks running
      - at most 250 at tt
-     - 222
-     - 156
-     - 324
+     - 208
+     - 145
+     - 311
      - uA
    * - OTA differential phase margin, worst configuration
      - at least 60
-     - 80.0
-     - 82.3
-     - 77.9
+     - 78.0
+     - 80.4
+     - 75.4
      - deg
    * - OTA common-mode phase margin, worst configuration
      - at least 45
-     - 90.8
-     - 87.6
-     - 91.4
+     - 91.0
+     - 89.7
+     - 91.5
      - deg
    * - Reference current after ramp and after pd
      - at least 5
-     - 10.2
-     - 7.43
-     - 14.6
+     - 10.25
+     - 7.46
+     - 14.74
      - uA
    * - Model centre frequency against transistors
      - at most 1
-     - 0.008
-     - 0.350
-     - 0.001
+     - 0.007
+     - 0.326
+     - 0.002
      - %
 
-The supply current at ss_cold and ff_hot comes from ``signoff sim
-signoff/sigzbp.toml current --corner tt,ss_cold,ff_hot``, on the circuits of
-commit 155e331 before the network was drawn (section 5.4), because the row
-binds at tt alone. The noise figure
+The supply current at ss_cold and ff_hot comes from the 50 kHz tone runs of
+the same CI (section 5.4), because the row binds at tt alone. The noise
+figure
 is an estimate from the OTAs' .noise and the folded kT/C of every switched
 capacitor, because ngspice has no periodic noise analysis and its devices are
 silent in a transient. The noise stretch aim of 50 uVrms is missed at every
-corner.
+corner. HD3, rejection and noise are lower than with the first drawn OTA
+(-80.9, -72.3 and -90.3 dBc, 64.4, 64.0 and 64.1 dB, 61.6, 55.6 and
+69.2 uVrms in the CI of commit eb685bf), the price of the standard-threshold
+PMOS sources that hold the OTA's gain at ff, 85 C and 1.62 V (design note 34).
 
 5.3 Rows of the project
 -----------------------
@@ -336,21 +341,21 @@ The project adds the rows below, each with its own reason.
      - Unit
    * - Reference current, ceiling
      - at most 20
-     - 10.2
-     - 7.43
-     - 14.6
+     - 10.25
+     - 7.46
+     - 14.74
      - uA
    * - OTA DC gain at vcm +-0.2 V of output, drawn OTA alone
      - at least 66
-     - 72.9
-     - 71.1
-     - 68.2
+     - 76.8
+     - 75.2
+     - 77.6
      - dB
    * - OTA DC gain at vcm, model's block run
      - at least 66
-     - 74.5
-     - 72.2
-     - 75.6
+     - 77.3
+     - 75.5
+     - 79.0
      - dB
    * - Network charge ratio against the drawn ratio, worst branch
      - at most 0.1
@@ -364,40 +369,111 @@ The project adds the rows below, each with its own reason.
      - 0.002
      - 0.006
      - %
+   * - Reference output current, drawn reference alone
+     - 5 to 20
+     - 10.25
+     - 7.46
+     - 14.74
+     - uA
+   * - Clock generator's smallest gap, 500 kHz and 1 MHz
+     - 5 to 25
+     - 8.26
+     - 12.79
+     - 6.50
+     - ns
+   * - Clock generator's largest delay, 500 kHz and 1 MHz
+     - at most 25
+     - 4.59
+     - 8.62
+     - 3.09
+     - ns
+   * - 5 kHz carrier: centre frequency
+     - 4.85 to 5.15
+     - 5.002
+     - 5.001
+     - 5.003
+     - kHz
+   * - 5 kHz carrier: Q
+     - 5 to 7
+     - 6.43
+     - 6.42
+     - 6.43
+     -
+   * - 5 kHz carrier: passband gain
+     - 11.5 to 12.5
+     - 12.07
+     - 12.03
+     - 12.09
+     - dB
+   * - 100 kHz carrier: centre frequency
+     - 97 to 103
+     - 99.95
+     - 98.06
+     - 100.06
+     - kHz
+   * - 100 kHz carrier: Q
+     - 5 to 7
+     - 6.45
+     - 6.94
+     - 6.43
+     -
+   * - 100 kHz carrier: passband gain
+     - 11.5 to 12.5
+     - 11.97
+     - 12.23
+     - 11.99
+     - dB
+   * - 100 kHz carrier: supply current, hf high
+     - at most 350
+     - 343.0
+     - 227.7
+     - 530.3 (missed)
+     - uA
 
-The OTA's own row is judged by ``signoff run signoff/sigzbp_ota.toml`` and
-the network's rows by ``signoff run signoff/sigzbp_scnet.toml`` (section
-5.9), each of which also requires zero DRC errors in KLayout and Magic and an
-LVS match in netgen. The model's gain row catches a bias slip that costs the OTA its gain
+The OTA's own row also holds at its fourth locked corner, ff_hot_lowv (ff,
+85 C, 1.62 V), at 71.0 dB. The drawn cells' rows are judged by
+``signoff run`` on their own configurations (sections 5.9 and 5.10), each of
+which also requires zero DRC errors in KLayout and Magic and an LVS match in
+netgen, and all four end SIGNOFF PASS. The channel's configuration ends
+SIGNOFF OPEN, because the supply current with hf high misses 350 uA at
+ff_hot, which stands in the open items. The mode rows run on the same
+extracted channel as the specification's rows.
+
+The model's gain row catches a bias slip that costs the OTA its gain
 while the channel's rows still hold (section 8).
 
 5.4 Supply current
 ------------------
 
-The supply current of the whole channel at each corner is given below, from
-``signoff sim signoff/sigzbp.toml current --corner tt,ss_cold,ff_hot`` on the
-circuits of commit 155e331, before the network was drawn. The current bench
-runs the clocks, then raises pd. With the drawn network, the sign-off run of
-section 5.2 reads 222 uA and 5.8 nA at tt.
+The supply current of the whole channel is given below. The current bench
+runs the clocks, then raises pd, and the tone benches read the current over
+their last 40 periods with the carrier at the input (clean-clone CI of commit
+af40339). With hf high and the clock at 1 MHz the OTAs' bias rises by 1.69 to
+1.88, and the current misses the project's 350 uA at ff_hot, where the
+reference's current is highest (section 10).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Clocks running
+     - 50 kHz carrier, clocks running
+     - 100 kHz carrier, hf high
      - Power-down
    * - tt
-     - 221 uA
-     - 5.5 nA
+     - 208.3 uA
+     - 343.0 uA
+     - 5.9 nA
    * - ss_cold
-     - 156 uA
-     - 0.40 nA
+     - 145.0 uA
+     - 227.7 uA
+     - 0.40 nA (commit 155e331)
    * - ff_hot
-     - 324 uA
-     - 964 nA
+     - 310.8 uA
+     - 530.3 uA
+     - 964 nA (commit 155e331)
 
-Power-down current is leakage. At ff_hot it is 0.96 uA, almost all of it in
-the wide low-threshold devices of the OTAs and the reference.
+Power-down current is leakage. At ff_hot it is close to 1 uA, almost all of
+it in the wide low-threshold devices of the OTAs and the reference.
 
 5.5 Mismatch
 ------------
@@ -507,11 +583,12 @@ table below gives the worst figure of each bench.
      - 49.98
      - 6.44
 
-At ff, 85 C and 1.62 V with low R and C the drawn OTA's gain at +-0.2 V of
-output falls to 41.1 dB against its 66 dB row, because the PMOS cascode runs
-out of headroom at the high swing. The channel's tone gain there is 11.69 dB
-and HD3 is -63.5 dBc (ota_gain and tone benches at that crossing, run once).
-This case stands in the open items.
+The crossings were run with the first drawn OTA, and the reference and
+clock generator as schematics. At ff, 85 C and 1.62 V with low R and C that
+OTA's gain at +-0.2 V of output fell to 41.1 dB. The OTA now reads 71.0 dB
+there (its locked corner ff_hot_lowv, section 5.3), and the crossings have
+not been run again on the drawn cells, except the clock generator at ff,
+-20 C and 1.98 V (section 5.10).
 
 5.7 Model agreement
 -------------------
@@ -530,51 +607,51 @@ the model bench of the sign-off run of section 5.2.
      - ss_cold
      - ff_hot
    * - fo, transistors (kHz)
-     - 50.011
-     - 49.817
-     - 50.026
+     - 50.017
+     - 49.837
+     - 50.032
    * - fo, model (kHz)
-     - 50.015
-     - 49.991
-     - 50.026
+     - 50.020
+     - 50.000
+     - 50.031
    * - fo error (%)
-     - 0.008
-     - 0.350
-     - 0.001
+     - 0.007
+     - 0.326
+     - 0.002
    * - Q, transistors
-     - 6.423
-     - 6.494
-     - 6.423
+     - 6.427
+     - 6.499
+     - 6.428
    * - Q, model
-     - 6.419
-     - 6.424
-     - 6.421
+     - 6.423
+     - 6.430
+     - 6.426
    * - OTA DC gain at vcm (dB)
-     - 74.5
-     - 72.2
-     - 75.6
+     - 77.3
+     - 75.5
+     - 79.0
    * - OTA DC gain at vcm +-0.2 V (dB)
-     - 72.9
-     - 71.1
-     - 68.2
+     - 76.8
+     - 75.2
+     - 77.6
    * - OTA transconductance, one side (uS)
-     - 331.5
-     - 263.4
-     - 421.3
+     - 334.8
+     - 266.7
+     - 426.8
    * - OTA slew current, one side (uA)
-     - 14.7
-     - 10.4
-     - 21.7
+     - 14.9
+     - 10.5
+     - 22.1
    * - OTA input capacitance, one side (fF)
-     - 1540
-     - 1550
-     - 1537
+     - 1538
+     - 1553
+     - 1532
    * - OTA output capacitance, one side (fF)
-     - 382
-     - 418
-     - 354
+     - 425
+     - 463
+     - 390
 
-At ss_cold the transistors ring 0.35% lower than the model. The model's
+At ss_cold the transistors ring 0.33% lower than the model. The model's
 single-pole settling leaves out the transmission gates' resistance, which is
 highest at ss_cold.
 
@@ -781,6 +858,56 @@ which stands in the open items.
 
 .. image:: sigzbp_clkgen_layout.png
    :alt: sigzbp_clkgen, drawn layout
+
+5.11 Carrier modes
+------------------
+
+The mode rows of section 5.3 run in CI. HD3 on 150-period tones, supply
+rejection on two fixed-seed mismatch samples and the 5 kHz mode's output
+offset at ff_hot on two samples are records of ``make modes`` on commit
+4ea06b6 (the clock generator's delay capacitors were halved after it, which
+moves the 100 kHz figures at ss_cold by a few hundredths of Q). The table
+below gives them, worst of the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mode
+     - tt
+     - ss_cold
+     - ff_hot
+   * - HD3 at 200 mVpp (dBc)
+     - 5 kHz
+     - -80.2
+     - -89.9
+     - -92.5
+   * - HD3 at 200 mVpp (dBc)
+     - 100 kHz
+     - -76.4
+     - -59.7
+     - -71.3
+   * - Supply rejection, 20 mV (dB)
+     - 5 kHz
+     - 63.6
+     - 62.6
+     - 63.5
+   * - Supply rejection, 20 mV (dB)
+     - 100 kHz
+     - 64.7
+     - 59.2
+     - 65.4
+   * - Differential output offset (mV)
+     - 5 kHz
+     - not run
+     - not run
+     - 0.95
+
+Noise is the same in every mode, because kT/C and the folding of white
+noise do not depend on fs. The OTAs' settling at fs = 1 MHz is the limit
+of the 100 kHz mode at ss_cold (design note 37): its Q is 6.94 against 7,
+and its HD3 and rejection are the lowest of the three modes. The
+real-number model runs at 500 kHz only.
 
 6. Typical characteristics
 ==========================
@@ -998,37 +1125,49 @@ project, and each must fail its check.
 10. Open items
 ==============
 
-The items below stand in ``signoff/pending``, which CI prints. None of them
-binds: noise_stretch is a stretch row of the specification, which gates
-nothing, and the others are the project's own, so the sign-off of
-``signoff/sigzbp.toml`` does not wait for them.
+The items below stand in ``signoff/pending``, which CI prints. One binds:
+the supply current with hf high at ff_hot, a row of the project's own, which
+keeps the channel's configuration at SIGNOFF OPEN. noise_stretch is a
+stretch row of the specification, which gates nothing, and the others are
+the project's own.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
-   * - model_hd3
-     - The model reads HD3 23 dB below the transistors at ss_cold, where the
-       distortion is made in the filter (section 7).
+   * - idd_hf
+     - With hf high the channel takes 530.3 uA at ff_hot against 350 uA,
+       because the reference's current is 43% above typical there and every
+       raise multiplies it. ss_cold needs a raise of about 1.7 for Q (design
+       note 37).
+   * - hf_ota_gain
+     - With hf high the OTA's gain at +-0.2 V of output is 65.2 dB at ff_hot
+       and 56.2 dB at ff, 85 C, 1.62 V, for the same reason (design review
+       MC1).
+   * - accuracy_1mhz, hf_current_iq, model_modes
+     - The 100 kHz records have no accuracy run of their own, the plan's
+       demodulator does not fit under 350 uA with hf high, and the model runs
+       at 500 kHz only.
+   * - clkgen_delay
+     - The delayed phases lag by 4.6 ns at tt against the plan's 3 ns
+       (section 5.10).
    * - noise_stretch
-     - The noise estimate is 61.5, 55.7 and 68.7 uVrms at tt, ss_cold and
-       ff_hot against the 50 uVrms stretch aim (clean-clone CI of commit
-       4a52789, schematic). Reaching it would take about 1.9 times the
-       capacitance, worked from the kT/C and OTA terms and not run.
+     - The noise estimate is 66.4, 59.0 and 75.0 uVrms at tt, ss_cold and
+       ff_hot against the 50 uVrms stretch aim.
    * - cpu_budget
      - A whole-channel transient costs 1.72 s of CPU a clock period alone on
        the 2 GHz machine of CI, against the 1.0 s that the plan budgets
        (tone bench at tt, design note 31).
-   * - hd3_window
+   * - hd3_window, supply_window, reset_runs
      - The tone bench's HD3 reads 1 to 2 dB better than the steady state,
-       because the start-up transient's own distortion lowers the fitted
-       harmonic (design note 32).
-   * - crossing_ota_gain
-     - The drawn OTA's gain at swing is 41.1 dB at ff, 85 C and 1.62 V with
-       low R and C (section 5.6). No attempt at a fix has been made.
-   * - reset_runs
-     - A start from +0.4 V on V1 reads up to 0.90 dB below the reset, and 10
-       against 20 mV of ripple differ by up to 1.02 dB, against 0.5 and 0.2 dB
-       that the plan's review asks. Both errors lower the figure, which stays
-       above 63.9 dB.
+       the supply record at ss_cold converges slowest, and a start from
+       +-0.4 V on V1 or 10 mV of ripple read up to 1 dB lower (design notes
+       32 and 33).
+   * - model_hd3
+     - The model reads HD3 far below the transistors at ss_cold, where the
+       distortion is made in the filter (section 7).
+   * - scnet_area, scnet_summing_wiring, macro_drawn,
+       macro_met5_obstruction, macro_extracted_rows
+     - The network's area and summing-node wiring are over their budgets,
+       and the macro with its LEF is not drawn yet.

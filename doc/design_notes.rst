@@ -1195,6 +1195,19 @@ fingers against the core's 14 um, put the output common mode 7.5 mV below
 vcm in the extracted netlist only, because the standard-threshold pfet is
 sensitive to finger width. It is now drawn as one core unit.
 
+The new OTA costs linearity and supply rejection as well. In the
+clean-clone CI of commit af40339 HD3 reads -73.5, -73.0 and -71.6 dBc at tt,
+ss_cold and ff_hot against -80.9, -72.3 and -90.3 dBc with the first drawn
+OTA (CI of commit eb685bf), and the worst rejection sample 63.6, 62.2 and
+59.3 dB against 64.4, 64.0 and 64.1 dB. Runs of the tone bench at tt and
+ff_hot on copies of the tree showed that neither the drawn clock generator
+nor its halved delay capacitors move HD3 (-73.44 and -71.55 dBc with the old
+capacitors, -73.45 dBc at tt with the generator's schematic), and the drawn
+reference costs about 2 dB of it (-75.6 dBc at tt with its schematic), so
+the rest comes with the OTA. Every figure stays well inside the
+specification, so the OTA is kept, and the cause within it has not been
+isolated yet.
+
 The standard-threshold sources have about twice the transconductance of the
 old ones, so their noise is larger. The noise estimate at ff_hot rose from
 69.2 to 75.0 uVrms against the specification's 80 uVrms (schematic run of

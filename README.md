@@ -21,32 +21,36 @@ The filter is the high-Q biquad of Johns and Martin (Analog Integrated Circuit D
 
 ## 1 Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with the run that made it, the mismatch and crossing records, the model's long records and the plots. The table below gives each row of the specification as the sign-off measured it, with the worst value at each of the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow, high R and C) and ff_hot (1.98 V, 85 C, fast, low R and C). The figures come from `signoff run signoff/sigzbp.toml`, run by `.ci/run` on a clean clone of commit eb685bf on 2026-12-25. In every run the OTAs and the switched-capacitor network are the netlists extracted from their drawn layouts, while the reference and the clock generator are still schematics and the wires between the cells are estimates in `benches/wires.inc`. The sign-off's own table calls such a run "on the schematic" for that reason.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with the run that made it, the mismatch and crossing records, the carrier modes, the model's long records and the plots. The table below gives each row of the specification as the sign-off measured it, with the worst value at each of the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow, high R and C) and ff_hot (1.98 V, 85 C, fast, low R and C). The figures come from `signoff run signoff/sigzbp.toml`, run by `.ci/run` on a clean clone of commit af40339 on 2026-12-25. In every run each cell (reference, clock generator, OTAs and switched-capacitor network) is the netlist extracted from its drawn layout, and the wires between the cells are estimates in `benches/wires.inc`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst |
 |---|---|---|---|---|---|
-| Carrier gain, electrodes to ADC (function_tt, function) | 11.5 to 12.5 dB | 11.96 | 11.97 | 12.01 | 11.96 dB |
-| Centre frequency, ring-down fit | 48.5 to 51.5 kHz | 50.01 | 49.82 | 50.03 | 49.82 kHz |
-| Q, ring-down fit | 5 to 7 | 6.42 | 6.49 | 6.42 | 6.49 |
-| Passband gain at 50 kHz | 11.5 to 12.5 dB | 11.97 | 11.99 | 12.02 | 11.97 dB |
-| HD3 at 200 mVpp | at most -55 dBc | -80.9 | -72.3 | -90.3 | -72.3 dBc |
-| Supply rejection, 4 mismatch samples a corner | at least 40 dB | 64.4 | 64.0 | 64.1 | 64.0 dB |
-| Input-referred noise, 40 to 60 kHz (estimate) | at most 80 uVrms | 61.6 | 55.6 | 69.2 | 69.2 uVrms |
-| Supply current, clocks running, tt only | at most 250 uA | 222 |  |  | 222 uA |
-| OTA differential phase margin, worst configuration | at least 60 deg | 80.0 | 82.3 | 77.9 | 77.9 deg |
-| OTA common-mode phase margin, worst configuration | at least 45 deg | 90.8 | 87.6 | 91.4 | 87.6 deg |
-| Reference current after ramp and after pd | at least 5 uA | 10.20 | 7.43 | 14.57 | 7.43 uA |
-| Model against transistors, centre frequency | at most 1% | 0.008 | 0.350 | 0.001 | 0.350% |
+| Carrier gain, electrodes to ADC (function_tt, function) | 11.5 to 12.5 dB | 11.97 | 11.97 | 12.02 | 11.97 dB |
+| Centre frequency, ring-down fit | 48.5 to 51.5 kHz | 50.02 | 49.84 | 50.03 | 49.84 kHz |
+| Q, ring-down fit | 5 to 7 | 6.43 | 6.50 | 6.43 | 6.50 |
+| Passband gain at 50 kHz | 11.5 to 12.5 dB | 11.98 | 12.00 | 12.03 | 12.03 dB |
+| HD3 at 200 mVpp | at most -55 dBc | -73.5 | -73.0 | -71.6 | -71.6 dBc |
+| Supply rejection, 4 mismatch samples a corner | at least 40 dB | 63.6 | 62.2 | 59.3 | 59.3 dB |
+| Input-referred noise, 40 to 60 kHz (estimate) | at most 80 uVrms | 66.4 | 59.0 | 75.0 | 75.0 uVrms |
+| Supply current, clocks running, tt only | at most 250 uA | 208 |  |  | 208 uA |
+| OTA differential phase margin, worst configuration | at least 60 deg | 78.0 | 80.4 | 75.4 | 75.4 deg |
+| OTA common-mode phase margin, worst configuration | at least 45 deg | 91.0 | 89.7 | 91.5 | 89.7 deg |
+| Reference current after ramp and after pd | at least 5 uA | 10.25 | 7.46 | 14.74 | 7.46 uA |
+| Model against transistors, centre frequency | at most 1% | 0.007 | 0.326 | 0.002 | 0.326% |
 
-The project adds rows of its own. The reference current must stay at or below 20 uA (14.6 uA at ff_hot), and the OTA's DC gain that the model takes from its block run must be at least 66 dB (74.5, 72.2 and 75.6 dB). The drawn OTA's differential gain with its outputs at vcm +-0.2 V must be at least 66 dB in its own configuration (72.9, 71.1 and 68.2 dB at tt, ss_cold and ff_hot, extracted layout, `signoff run signoff/sigzbp_ota.toml`, with DRC, LVS and its layout fault). That configuration ends SIGNOFF OPEN, because at its fourth locked corner, ff_hot_lowv (fast, 85 C, 1.62 V), the gain is 41.1 dB, which stands in `signoff/pending`. The drawn network's charge ratios must lie within 0.1% of the drawn ratios and its halves within 0.05% of each other (0.067 to 0.070% and 0.006% at most, extracted layout, `signoff run signoff/sigzbp_scnet.toml`, which ends SIGNOFF PASS with DRC, LVS and its layout fault).
+The project adds rows of its own. In the same run the carrier modes read fo 5.001 to 5.003 kHz, Q 6.42 to 6.43 and gain 12.03 to 12.09 dB at 5 kHz (clk 50 kHz), and fo 98.06 to 100.06 kHz, Q 6.43 to 6.94 and gain 11.97 to 12.23 dB at 100 kHz (clk 1 MHz, hf high), against windows of 4.85 to 5.15 and 97 to 103 kHz, Q 5 to 7 and 12 +-0.5 dB. The supply current with hf high is 343.0 uA at tt and 227.7 uA at ss_cold, but 530.3 uA at ff_hot against the project's 350 uA, so the channel's configuration ends SIGNOFF OPEN with that row in `signoff/pending` (design note 37). The reference current stays at or below 20 uA, and the OTA's DC gain that the model takes from its block run is at least 66 dB (77.3, 75.5 and 79.0 dB). Each drawn cell has its own configuration with DRC in KLayout and Magic, LVS in netgen, a row and a planted layout fault, and all four end SIGNOFF PASS: the reference's output current (10.25, 7.46 and 14.74 uA), the clock generator's smallest gap and largest delay at 500 kHz and 1 MHz (6.50 ns and 8.62 ns at worst), the OTA's gain at vcm +-0.2 V at its four locked corners (76.8, 75.2, 77.6 and 71.0 dB at ff, 85 C, 1.62 V) and the network's charge ratios (0.070% and 0.006% at worst).
 
-The stretch rows are printed and gate nothing. Supply rejection reaches 64.0 dB against the stretch aim of 55 dB, and noise 69.2 uVrms against 50 uVrms. The supply current in power-down is 5.7 nA at tt in the same run, and 0.40 nA at ss_cold and 0.96 uA at ff_hot in `signoff sim signoff/sigzbp.toml current` on commit 155e331, before the network was drawn. Noise is an estimate from the OTAs' .noise and the folded kT/C of each switched capacitor, as the specification asks, and not a transient measurement.
+The stretch rows are printed and gate nothing. Supply rejection reaches 59.3 dB against the stretch aim of 55 dB, and noise 75.0 uVrms against 50 uVrms. The standard-threshold PMOS sources that hold the OTA's gain at the hot low supply cost HD3, rejection and noise against the first drawn OTA (-90.3 dBc, 64.1 dB and 69.2 uVrms at ff_hot in the CI of commit eb685bf), all still inside the specification (design note 34). The supply current in power-down is 5.9 nA at tt. Noise is an estimate from the OTAs' .noise and the folded kT/C of each switched capacitor, as the specification asks, and not a transient measurement.
 
-Outside CI, and before the network was drawn, 16 mismatch samples of the supply bench at ss_cold read 63.3 to 74.7 dB (mean 67.1 dB), and the crossings of the ranges are recorded in doc/design_notes.rst. At fast process, 85 C and 1.62 V the OTA's gain at swing falls to 41 dB, and the channel's passband gain there is 11.69 dB. This stands in `signoff/pending`, with the cells not drawn yet, the carrier modes, the network's wiring and area over their budgets, and the CPU time of a clock period (1.72 s against 1.0 s).
+Outside CI, `make modes` gives each mode's HD3 and supply rejection (worst -59.7 dBc and 59.2 dB, both at 100 kHz and ss_cold) and the 5 kHz mode's output offset at ff_hot (0.95 mV on two mismatch samples against 10 mV). The open items in `signoff/pending` are the supply current and the OTA's gain with hf high at fast, hot corners, the accuracy of the 1 MHz records, the clock generator's delay against the plan's 3 ns, the model's modes, the network's wiring and area, the macro, and the CPU time of a clock period (1.72 s against 1.0 s).
 
-CI, `.ci/run` on a clean clone of commit eb685bf with `../shared` beside it and an empty HOME, took 23.6 minutes of wall time on the eight cores of this 2 GHz machine and 126.5 minutes of CPU (user plus system time of `time bash .ci/run`), against the aims of 30 minutes and 150 CPU-minutes. The transient options of the channel's configuration are held against a reltol 1e-4 reference by `make accuracy`, and each bench's record ends where its fit no longer moves (design notes 31 to 33). A clock period of the whole channel costs 1.72 s of CPU alone, against the 1.0 s budgeted, which stands in `signoff/pending`.
+CI, `.ci/run` on a clean clone of commit CIFINAL with `../shared` beside it and an empty HOME, took CIWALL minutes of wall time on the eight cores of this 2 GHz machine and CICPU minutes of CPU (user plus system time of `time bash .ci/run`), against the aims of 30 minutes and 150 CPU-minutes. The transient options of the channel's configuration are held against a reltol 1e-4 reference by `make accuracy` at 500 kHz, and each bench's record ends where its fit no longer moves (design notes 31 to 33).
 
-The drawn OTA with its CMFB and the drawn switched-capacitor network are shown below (drawn layouts, 101.8 x 190.1 um and 438.0 x 397.6 um, pictures made by `make layout` from the GDS).
+The drawn cells are shown below (pictures made by `make layout` from the GDS): the reference (91.4 x 103.2 um), the clock generator (77.7 x 32.7 um), the OTA with its CMFB (101.8 x 205.1 um) and the switched-capacitor network (438.0 x 397.6 um).
+
+![sigzbp_ref, drawn layout](doc/sigzbp_ref_layout.png)
+
+![sigzbp_clkgen, drawn layout](doc/sigzbp_clkgen_layout.png)
 
 ![sigzbp_ota, drawn layout](doc/sigzbp_ota_layout.png)
 
@@ -63,7 +67,7 @@ The top cell `sigzbp` (spice/sigzbp.spice) has the ports below.
 | inp, inn | input | carrier from the sensing electrodes, any common mode within the supply |
 | outp, outn | output | filtered carrier for a 1 pF sampling load on each side |
 | clk | input | fs = 10 fo: 500 kHz for the 50 kHz carrier, 50 kHz and 1 MHz in the other modes, 50% duty, CMOS levels; phase 1 follows clk high |
-| smp | output | ADC sampling clock, high in phase 1; the ADC samples outp - outn on its falling edge, which follows the falling edge of clk by a few ns and leads the rise of phase 2 by 8 ns or more |
+| smp | output | ADC sampling clock, high in phase 1; the ADC samples outp - outn on its falling edge, which follows the falling edge of clk by a few ns and leads the rise of phase 2 by 7.7 ns or more |
 | pd | input | power-down, active high; holds vcm and every capacitor plate at vss |
 | hf | input | high in the 100 kHz mode (clk at 1 MHz); raises both OTAs' bias |
 
