@@ -1326,10 +1326,10 @@ before note 34 except where noted).
 Raising one OTA alone does no better than raising both by half the factor,
 because OTA1 must return s1 to ground before the k4 + k6 branch opens. The
 first units were switched into the cascode's source, where at ss_cold a
-nominal 1.875 gave only 1.62, because the extra current squeezed the
-cascode and the 7 um fingers of the units carry less current per width
-than the mirror's 4 um ones. The units now feed the outputs directly, 30/2
-each, which raises the bias by 1.69 at ss_cold, 1.79 at tt and 1.88 at
+nominal 1.875 gave only 1.62, mostly because the units' 7 um fingers carry
+less current per width than the mirror's 4 um ones. Feeding the outputs
+directly instead raised it only to 1.64. The units are now 30/2 each and
+feed the outputs directly, which raises the bias by 1.69 at ss_cold, 1.79 at tt and 1.88 at
 ff_hot (startup bench of ``signoff/sigzbp_ref.toml``), and with the clock
 generator's shorter delay (note 36) ss_cold reads 98.06 kHz, Q 6.937 and
 12.23 dB (``signoff sim signoff/sigzbp.toml ringdown_100k tone_100k``),
@@ -1337,8 +1337,8 @@ with figures of every corner in the datasheet. The supply current with hf
 high then misses the project's 350 uA at ff_hot, where the reference's
 current is 43% above typical because a beta multiplier holds its gm, not its
 current, over the corners. At ff_hot the channel takes 310.7 uA with hf low,
-which leaves 39 uA for any raise of the bias, while ss_cold needs at least
-1.75. The row stays open with these records (``idd_hf``). A faster OTA at the
+which leaves 39 uA for any raise of the bias, while ss_cold needs about
+1.7. The row stays open with these records (``idd_hf``). A faster OTA at the
 same current, smaller capacitors (the noise row has about 5 uVrms left at
 ff_hot), or a raise that falls with the reference's current would each close
 it.

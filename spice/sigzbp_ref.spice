@@ -44,11 +44,12 @@ xmc2  ib2   vpc   nc2   vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=1  ad=4.64   as
 * ------------------------------------------------------------------ hf mirrors
 * With hf high a further 30/2 on each output, switched in at its drain,
 * raises both OTAs' bias by 1.69 at ss_cold, 1.79 at tt and 1.88 at ff_hot
-* (drawn fingers of 7.5 against the mirror's 4). The switch feeds the output
-* itself rather than the cascode's source, so the extra current does not
-* squeeze the cascode at 1.62 V. With hf low these units carry no current.
+* (drawn fingers of 7.5 against the mirror's 4, which carry less current
+* per width). The switch feeds the output itself rather than the cascode's
+* source, so the extra current does not load the cascode at 1.62 V. With hf
+* low these units carry no current.
 xmo1h nh1   pbias vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=30   l=2  ad=8.7    as=8.7    pd=60.58  ps=60.58  $ Q 6.97 at fs = 1 MHz, ss_cold
-xsh1  ib1   hf_b  nh1   vdd sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ a few tens of mV at 10 uA
+xsh1  ib1   hf_b  nh1   vdd sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ about 0.24 V at ss_cold, the units keep 0.5 V
 xmo2h nh2   pbias vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=30   l=2  ad=8.7    as=8.7    pd=60.58  ps=60.58
 xsh2  ib2   hf_b  nh2   vdd sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xhip  hf_b  hf    vdd   vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
