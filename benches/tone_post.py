@@ -21,8 +21,10 @@ def main():
     records.figure("out_vpp", 2 * output.amplitude)
     records.figure("out_offset_mv", 1e3 * output.offset)
 
-    # cross-check on the last 100 samples, ten whole cycles
-    tones = measure.fft_tones(got.output[-100:], mode.clock_hz, mode.tone_hz)
+    # Cross-check on up to ten whole cycles at the end. A short record still
+    # holds the start-up ring there, so only the fit's figure is judged.
+    whole = min(100, got.output.size // 10 * 10)
+    tones = measure.fft_tones(got.output[-whole:], mode.clock_hz, mode.tone_hz)
     records.figure("hd3_fft_dbc", measure.decibels(tones[2] / tones[0]))
     records.figure("fit_residual_mv", 1e3 * output.residual)
     records.figure("ring_khz", output.ring.damped_hz / 1e3)

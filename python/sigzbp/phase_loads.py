@@ -54,7 +54,11 @@ def source(name):
 
 # ------------------------------------------------------------------ deck
 def deck(corner="tt"):
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not os.environ.get("PDK_ROOT"):
+        raise measure.MeasureError("PDK_ROOT is not set")
+    pdk = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not pdk.is_file():
+        raise measure.MeasureError(f"no kit library {pdk}")
     for cell in ("sigzbp_scnet", "sigzbp_ota"):
         if not (EXTRACTED / f"{cell}.spice").is_file():
             raise measure.MeasureError(f"no {EXTRACTED / cell}.spice; run signoff extract for {cell}")
