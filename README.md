@@ -38,13 +38,13 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with t
 | Reference current after ramp and after pd | at least 5 uA | 10.25 | 7.46 | 14.74 | 7.46 uA |
 | Model against transistors, centre frequency | at most 1% | 0.007 | 0.326 | 0.002 | 0.326% |
 
-The project adds rows of its own. In the same run the carrier modes read fo 5.001 to 5.003 kHz, Q 6.42 to 6.43 and gain 12.03 to 12.09 dB at 5 kHz (clk 50 kHz), and fo 98.06 to 100.06 kHz, Q 6.43 to 6.94 and gain 11.97 to 12.23 dB at 100 kHz (clk 1 MHz, hf high), against windows of 4.85 to 5.15 and 97 to 103 kHz, Q 5 to 7 and 12 +-0.5 dB. The supply current with hf high is 343.0 uA at tt and 227.7 uA at ss_cold, but 530.3 uA at ff_hot against the project's 350 uA, so the channel's configuration ends SIGNOFF OPEN with that row in `signoff/pending` (design note 37). The reference current stays at or below 20 uA, and the OTA's DC gain that the model takes from its block run is at least 66 dB (77.3, 75.5 and 79.0 dB). Each drawn cell has its own configuration with DRC in KLayout and Magic, LVS in netgen, a row and a planted layout fault, and all four end SIGNOFF PASS in the CI of commit b8125d5: the reference's output current (10.25, 7.46 and 14.74 uA), the clock generator's smallest gap and largest delay at 500 kHz and 1 MHz (6.50 ns and 8.62 ns at worst), the OTA's gain at vcm +-0.2 V at its four locked corners (76.8, 75.2, 77.6 and 71.0 dB at ff, 85 C, 1.62 V) and the network's charge ratios (0.070% and 0.006% at worst).
+The project adds rows of its own. In the same run the carrier modes read fo 5.001 to 5.003 kHz, Q 6.42 to 6.43 and gain 12.03 to 12.09 dB at 5 kHz (clk 50 kHz), and fo 98.06 to 100.06 kHz, Q 6.43 to 6.94 and gain 11.97 to 12.23 dB at 100 kHz (clk 1 MHz, hf high), against windows of 4.85 to 5.15 and 97 to 103 kHz, Q 5 to 7 and 12 +-0.5 dB. The supply current with hf high is 343.0 uA at tt and 227.7 uA at ss_cold, but 530.3 uA at ff_hot against the project's 350 uA, so the channel's configuration ends SIGNOFF OPEN with that row in `signoff/pending` (design note 37). The reference current stays at or below 20 uA, and the OTA's DC gain that the model takes from its block run is at least 66 dB (77.3, 75.5 and 79.0 dB). Each drawn cell has its own configuration with DRC in KLayout and Magic, LVS in netgen, a row and a planted layout fault, and all four end SIGNOFF PASS in the CI of commit bb0afa2: the reference's output current (10.25, 7.46 and 14.74 uA), the clock generator's smallest gap and largest delay at 500 kHz and 1 MHz (6.50 ns and 8.62 ns at worst), the OTA's gain at vcm +-0.2 V at its four locked corners (76.8, 75.2, 77.6 and 71.0 dB at ff, 85 C, 1.62 V) and the network's charge ratios (0.070% and 0.006% at worst).
 
 The stretch rows are printed and gate nothing. Supply rejection reaches 59.3 dB against the stretch aim of 55 dB, and noise 75.0 uVrms against 50 uVrms. The standard-threshold PMOS sources that hold the OTA's gain at the hot low supply cost HD3, rejection and noise against the first drawn OTA (-90.3 dBc, 64.1 dB and 69.2 uVrms at ff_hot in the CI of commit eb685bf), all still inside the specification (design note 34). The supply current in power-down is 5.9 nA at tt. Noise is an estimate from the OTAs' .noise and the folded kT/C of each switched capacitor, as the specification asks, and not a transient measurement.
 
 Outside CI, `make modes` gives each mode's HD3 and supply rejection (worst -59.7 dBc and 59.2 dB, both at 100 kHz and ss_cold) and the 5 kHz mode's output offset at ff_hot (0.95 mV on two mismatch samples against 10 mV). The open items in `signoff/pending` are the supply current and the OTA's gain with hf high at fast, hot corners, the accuracy of the 1 MHz records, the clock generator's delay against the plan's 3 ns, the model's modes, the network's wiring and area, the macro, and the CPU time of a clock period (1.72 s against 1.0 s).
 
-CI, `.ci/run` on a clean clone of commit b8125d5 with `../shared` beside it and an empty HOME, took 29.9 minutes of wall time on the eight cores of this 2 GHz machine and 159.1 minutes of CPU (user plus system time of `time bash .ci/run`), against the aims of 30 minutes and 150 CPU-minutes, with every configuration green (the channel's SIGNOFF OPEN on its listed row, the four cells' SIGNOFF PASS). The same benches on commit af40339 took 26.4 minutes and 140.6 CPU-minutes, with identical figures, so the machine's speed moves the total by about 12%, and the carrier modes' runs leave no margin under the 150 CPU-minutes; this stands in `signoff/pending` (`ci_budget`). The transient options of the channel's configuration are held against a reltol 1e-4 reference by `make accuracy` at 500 kHz, and each bench's record ends where its fit no longer moves (design notes 31 to 33).
+CI, `.ci/run` on a clean clone of commit bb0afa2 with `../shared` beside it and an empty HOME, took 29.2 minutes of wall time on the eight cores of this 2 GHz machine and 155.3 minutes of CPU (user plus system time of `time bash .ci/run`), against the aims of 30 minutes and 150 CPU-minutes, with every configuration green (the channel's SIGNOFF OPEN on its listed row, the four cells' SIGNOFF PASS). The same benches took 29.9 minutes and 159.1 CPU-minutes on commit b8125d5 and 26.4 minutes and 140.6 CPU-minutes on commit af40339, all three with identical figures, so the machine's speed moves the total by about 12%, and the carrier modes' runs leave no margin under the 150 CPU-minutes; this stands in `signoff/pending` (`ci_budget`). The transient options of the channel's configuration are held against a reltol 1e-4 reference by `make accuracy` at 500 kHz, and each bench's record ends where its fit no longer moves (design notes 31 to 33).
 
 The drawn cells are shown below (pictures made by `make layout` from the GDS): the reference (91.4 x 103.2 um), the clock generator (77.7 x 32.7 um), the OTA with its CMFB (101.8 x 205.1 um) and the switched-capacitor network (438.0 x 397.6 um).
 
