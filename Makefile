@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
 OUTSIDE    := signoff/outside/sigzbp_outside.toml
-CROSSINGS  := ss_cold_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv,ff_cold_highv
+CROSSINGS  := ss_cold_lowrc,ss_hot_lowv,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv,ff_cold_highv
 GDS        := build/gds/sigzbp_ota.gds build/gds/sigzbp_scnet.gds build/gds/sigzbp_ref.gds build/gds/sigzbp_clkgen.gds
 
 .PHONY: all deps layout channel caps extracted check test signoff ripple reset step settling modes crossings mismatch sweeps plots profile accuracy clean
