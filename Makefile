@@ -11,7 +11,7 @@ OUTSIDE    := signoff/outside/sigzbp_outside.toml
 CROSSINGS  := ss_cold_lowrc,ss_hot_lowv,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv,ff_cold_highv
 GDS        := build/gds/sigzbp_ota.gds build/gds/sigzbp_scnet.gds build/gds/sigzbp_ref.gds build/gds/sigzbp_clkgen.gds
 
-.PHONY: all deps layout channel caps extracted check test signoff ripple reset step settling modes crossings mismatch sweeps plots profile accuracy clean
+.PHONY: all deps layout channel caps extracted check test signoff ripple reset step settling alias modes crossings mismatch sweeps plots profile accuracy clean
 
 # whole channel at one corner
 all: channel
@@ -106,6 +106,13 @@ modes:
 	signoff sim $(OUTSIDE) tone_5k tone_100k --corner $(MODE_CORNERS) --samples 0 --at periods=150 -j 6 --out build/modes/tone
 	signoff sim $(OUTSIDE) supply_5k supply_100k --corner $(MODE_CORNERS) --samples 2 -j 6 --out build/modes/supply
 	signoff sim $(OUTSIDE) tone_5k --corner ff_hot --samples 2 -j 2 --out build/modes/offset
+
+# 20 mVpp tones at fs - fo, fs + fo, 2 fs - fo and 2 fs + fo, each folded onto
+# the carrier by the sampling, outside CI
+ALIAS_TONES := 450e3,550e3,950e3,1050e3
+
+alias:
+	signoff sim $(OUTSIDE) alias --corner tt,ss_cold,ff_hot --samples 0 --at fin=$(ALIAS_TONES) -j 4 --out build/alias
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 # --samples 0 keeps the mismatch rows of the outside configuration out of it
