@@ -11,17 +11,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from sigzbp import measure, records  # noqa: E402
 
 
+def alias_gain(samples, mode):
+    """Output over input at the carrier, both read at the ADC's instants.
+
+    Sampled at fs, a tone at fs - fo or one of its images is a tone at fo,
+    so the output's fit keeps the filter's ring and the input's needs none.
+    """
+    output = measure.tone_with_ring(samples.time, samples.output, mode.tone_hz, mode.ring)
+    source = measure.sine_fit(samples.time, samples.input, mode.tone_hz)
+    return output, source
+
+
 def main():
     mode = records.mode()
     got = records.samples(records.folder() / "tone.dat", after=mode.settle_s, mode=mode)
-
-    # Both the held output and the input at the sampling instants carry the
-    # tone at its alias, which for fs - fo and its images is the carrier.
-    output = measure.tone_with_ring(got.time, got.output, mode.tone_hz, mode.ring)
-    source = measure.sine_fit(got.time, got.input, mode.tone_hz)
+    output, source = alias_gain(got, mode)
     records.figure("in_mvpp", 2e3 * source.amplitude)
     records.figure("alias_gain_db", measure.decibels(output.amplitude / source.amplitude))
     records.figure("fit_residual_mv", 1e3 * output.residual)
 
 
-records.run(main)
+if __name__ == "__main__":
+    records.run(main)
