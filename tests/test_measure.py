@@ -375,3 +375,28 @@ def test_a_record_at_another_clock_than_its_mode_fails(tmp_path):
     assert records.samples(path, after=0.0, vdd=1.8, input_name=None).time.size > 16
     with pytest.raises(measure.MeasureError, match="clocked at 500 kHz"):
         records.samples(path, after=0.0, vdd=1.8, input_name=None, mode=records.Mode(1e6))
+
+
+# ------------------------------------------------------------------ Hann window
+
+def test_hann_reads_a_coherent_tone_and_its_harmonic_at_their_amplitudes():
+    angle = 2 * math.pi * 50e3 * np.arange(40) / RATE
+    values = 0.4 * np.sin(angle + 0.3) + 1e-4 * np.sin(3 * angle + 1.0) + 0.02
+    first, _, third = measure.fft_tones(values, RATE, 50e3, window=measure.hann(40))
+    assert first == pytest.approx(0.4, rel=1e-9)
+    assert third == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_hann_keeps_a_decaying_ring_out_of_the_third_bin():
+    _, values = ring(50.02e3, 6.41, count=40, phase=0.0)
+    plain = measure.fft_tones(values, RATE, 50e3)[2]
+    windowed = measure.fft_tones(values, RATE, 50e3, window=measure.hann(40))[2]
+    assert plain > 0.005
+    assert windowed < plain / 20
+
+
+def test_hann_refuses_a_single_cycle_and_a_window_of_another_length():
+    with pytest.raises(measure.MeasureError, match="two cycles"):
+        measure.fft_tones(np.sin(2 * math.pi * np.arange(20) / 20), RATE, 25e3, window=measure.hann(20))
+    with pytest.raises(measure.MeasureError, match="differ in length"):
+        measure.amplitudes(np.ones(40), np.ones(39))

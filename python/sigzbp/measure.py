@@ -258,10 +258,17 @@ def folded(size, index):
     return min(index, size - index)
 
 
-def amplitudes(samples):
-    """Peak amplitude in each bin of a real record, DC to Nyquist."""
+def amplitudes(samples, window=None):
+    """Peak amplitude in each bin of a real record, DC to Nyquist.
+
+    A window, if given, weights the record first, and the scale follows its
+    sum, so a tone on a bin still reads its own amplitude.
+    """
     values = _clean(samples, "FFT record", 16)
-    found = np.abs(np.fft.rfft(values)) * 2 / values.size
+    weights = np.ones_like(values) if window is None else np.asarray(window, dtype=float)
+    if weights.shape != values.shape:
+        raise MeasureError("window and record differ in length")
+    found = np.abs(np.fft.rfft(values * weights)) * 2 / weights.sum()
     # DC and Nyquist have no mirror bin, so they carry half the scale
     found[0] /= 2
     if values.size % 2 == 0:
@@ -269,11 +276,18 @@ def amplitudes(samples):
     return found
 
 
-def fft_tones(samples, rate, frequency, harmonics=3):
+def hann(size):
+    """Periodic Hann window, whose leak from a tone on a bin stays in its two neighbours."""
+    return 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(size) / size)
+
+
+def fft_tones(samples, rate, frequency, harmonics=3, window=None):
     """Amplitudes of a tone and its harmonics from a coherent record (whole cycles only)."""
     values = _clean(samples, "FFT record", 16)
     cycles = coherent_cycles(values.size, rate, frequency)
-    found = amplitudes(values - values.mean())
+    if window is not None and cycles < 2:
+        raise MeasureError("a windowed record needs two cycles at least, or the tone leaks onto its harmonics")
+    found = amplitudes(values - values.mean(), window)
     return [float(found[folded(values.size, order * cycles)]) for order in range(1, harmonics + 1)]
 
 

@@ -26,6 +26,7 @@ START_PERIODS = 5
 RELEASE_S = RELEASE_PERIODS / RATE_HZ
 SETTLE_S = (RELEASE_PERIODS + START_PERIODS) / RATE_HZ
 RING = (49.87e3, 40.8e-6)  # ideal filter's ring, where every tone fit starts its search
+STEADY_DECAYS = 5          # ring time constants from pd's release to the steady state
 CLOCK_SPREAD = 0.01        # a record's clock may differ this much from its mode's
 
 
@@ -54,6 +55,14 @@ class Mode:
     @property
     def settle_s(self):
         return (RELEASE_PERIODS + self.start_periods) / self.clock_hz
+
+    @property
+    def steady_s(self):
+        return max(self.settle_s, RELEASE_PERIODS / self.clock_hz + STEADY_DECAYS * self.ring[1])
+
+    @property
+    def cycle_samples(self):
+        return round(self.clock_hz / self.tone_hz)
 
     def periods(self, count):
         return count / self.clock_hz
