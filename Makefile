@@ -11,7 +11,7 @@ OUTSIDE    := signoff/outside/sigzbp_outside.toml
 CROSSINGS  := ss_cold_lowrc,ss_hot_lowv,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv,ff_cold_highv
 GDS        := build/gds/sigzbp_ota.gds build/gds/sigzbp_scnet.gds build/gds/sigzbp_ref.gds build/gds/sigzbp_clkgen.gds
 
-.PHONY: all deps layout channel caps extracted check test signoff ripple reset step settling alias modes crossings mismatch sweeps plots profile accuracy clean
+.PHONY: all deps layout channel caps extracted check test signoff ripple reset step settling alias modes crossings crossings_table mismatch sweeps plots profile accuracy clean
 
 # whole channel at one corner
 all: channel
@@ -114,10 +114,21 @@ ALIAS_TONES := 450e3,550e3,950e3,1050e3
 alias:
 	signoff sim $(OUTSIDE) alias --corner tt,ss_cold,ff_hot --samples 0 --at fin=$(ALIAS_TONES) -j 4 --out build/alias
 
-# each block's shortest bench at the crossings of the ranges, outside CI
-# --samples 0 keeps the mismatch rows of the outside configuration out of it
-crossings:
-	signoff sim $(OUTSIDE) startup stability clkgen ringdown --corner $(CROSSINGS) --samples 0 --out build/crossings
+# every bench that CI runs at every crossing of the ranges, once, and a table
+# of each row at each crossing from their values, outside CI. --samples 0
+# keeps the mismatch rows of the outside configuration out of the first run;
+# the supply bench takes two mismatch samples. make crossings CROSSINGS=x runs
+# one crossing, and make crossings_table tables finished runs again.
+CROSSINGS_JOBS ?= $(SIGNOFF_JOBS)
+
+crossings: deps $(GDS)
+	signoff sim $(OUTSIDE) startup stability clkgen ringdown tone noise ringdown_100k tone_100k \
+	  --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings/nominal
+	signoff sim $(OUTSIDE) supply --corner $(CROSSINGS) --samples 2 -j $(CROSSINGS_JOBS) --out build/crossings/supply
+	$(MAKE) --no-print-directory crossings_table
+
+crossings_table: deps
+	cd python && $(PYTHON) -m sigzbp.crossings $(OUTSIDE) $(CURDIR)/build/crossings --out $(CURDIR)/build/crossings/table.md
 
 # fixed-seed mismatch records, outside CI
 mismatch:
