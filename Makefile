@@ -119,16 +119,22 @@ alias:
 # keeps the mismatch rows of the outside configuration out of the first run;
 # the supply bench takes two mismatch samples. make crossings CROSSINGS=x runs
 # one crossing, and make crossings_table tables finished runs again.
-CROSSINGS_JOBS ?= $(SIGNOFF_JOBS)
+CROSSINGS_JOBS  ?= $(SIGNOFF_JOBS)
+CROSSINGS_TABLE := cd python && $(PYTHON) -m sigzbp.crossings $(OUTSIDE) $(CURDIR)/build/crossings \
+                   --out $(CURDIR)/build/crossings/table.md
 
+# A missed row fails the target only after every run and the table.
 crossings: deps $(GDS)
+	status=0; \
 	signoff sim $(OUTSIDE) startup stability clkgen ringdown tone noise ringdown_100k tone_100k \
-	  --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings/nominal
-	signoff sim $(OUTSIDE) supply --corner $(CROSSINGS) --samples 2 -j $(CROSSINGS_JOBS) --out build/crossings/supply
-	$(MAKE) --no-print-directory crossings_table
+	  --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings/nominal || status=1; \
+	signoff sim $(OUTSIDE) supply --corner $(CROSSINGS) --samples 2 -j $(CROSSINGS_JOBS) \
+	  --out build/crossings/supply || status=1; \
+	($(CROSSINGS_TABLE)) || status=1; \
+	exit $$status
 
 crossings_table: deps
-	cd python && $(PYTHON) -m sigzbp.crossings $(OUTSIDE) $(CURDIR)/build/crossings --out $(CURDIR)/build/crossings/table.md
+	$(CROSSINGS_TABLE)
 
 # fixed-seed mismatch records, outside CI
 mismatch:

@@ -1361,3 +1361,119 @@ offset is 0.07 uV. On two fixed-seed mismatch samples it is 0.59 and
 tones and its supply rejection on two mismatch samples, which the datasheet
 lists. At 100 kHz and ss_cold HD3 is -59.7 dBc and rejection 59.2 dB at
 worst, the lowest of any mode, because the OTAs are still settling there.
+
+42. HD3 read from the start-up ring
+===================================
+
+The tone bench fitted its harmonics from 20 us after pd fell, where the
+start-up ring is still several hundred millivolts. That ring is not the small-signal one
+and makes distortion of its own, which the fit's linear ring term does not
+model, so the signed-off HD3 was partly the start-up's. At ff, -20 C and
+1.98 V it read -56.4 dBc with a 2.7 mV fit residual, 1.4 dB from the limit.
+
+The harmonic fit now starts five ring time constants after pd falls
+(204 us at 50 kHz, counted in clock periods in every mode) and takes the
+whole carrier cycles from there to the end of the record, which in the
+150-period record are four cycles from 220 to 298 us. The ring's frequency
+and Q are held at the whole record's fit, so that fit is linear. Gain,
+ring_khz and ring_q still come from the whole record, and hd3_whole_dbc
+prints the old figure. A Hann-windowed FFT of the same 40 samples models no
+ring and is printed beside the fit (hd3_fft_dbc), and the project's row
+hd3_agree holds their difference within 2 dB.
+
+The figures below come from ``signoff sim signoff/outside/sigzbp_outside.toml
+tone --corner tt,ss_cold,ff_hot,ff_cold_highv,ff_hot_lowv_lowrc,ff_hot_lowv_highrc
+--samples 0`` on the extracted leaves of commit 9db7678, whose records were
+read again by the post script of commit d5cdf30 (the deck is the same). The
+last two cycles (hd3_late_dbc) are the last 20 samples of the same window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Old fit (dBc)
+     - Steady fit (dBc)
+     - Hann FFT (dBc)
+     - Difference (dB)
+     - Rectangular FFT (dBc)
+     - Last two cycles (dBc)
+     - Residual (uV)
+   * - tt
+     - -73.47
+     - -79.59
+     - -79.57
+     - +0.02
+     - -76.95
+     - -79.55
+     - 3.5
+   * - ss_cold
+     - -73.03
+     - -70.51
+     - -70.50
+     - +0.00
+     - -68.91
+     - -70.52
+     - 10.6
+   * - ff_hot
+     - -71.57
+     - -91.89
+     - -91.89
+     - -0.00
+     - -83.51
+     - -91.75
+     - 2.9
+   * - ff, -20 C, 1.98 V, low R and C
+     - -56.37
+     - -76.51
+     - -76.46
+     - +0.05
+     - -76.40
+     - -76.48
+     - 6.2
+   * - ff, 85 C, 1.62 V, low R and C
+     - -59.64
+     - -89.20
+     - -89.11
+     - +0.09
+     - -83.27
+     - -89.01
+     - 5.3
+   * - ff, 85 C, 1.62 V, high R and C
+     - -79.66
+     - -83.57
+     - -83.85
+     - -0.29
+     - -77.42
+     - -83.71
+     - 2.0
+
+The steady figure moves by 0.2 dB at most between the four-cycle window and
+its last two cycles, and the fit and the Hann FFT agree within 0.3 dB at
+every corner, so five time constants within today's record suffice and the
+record keeps its 150 periods. At ff, -20 C and 1.98 V the fit agrees with
+the -76.5 dBc that the last 600 us of an 800 us record read, and at ff,
+85 C and 1.62 V with low R and C it reads 1.2 dB better than that record's
+-88.0 dBc.
+
+A rectangular FFT of the same cycles is no check. The few millivolts of
+ring left at 220 us decay within the window, and in a transform of four
+cycles they leak into the third bin as much as a harmonic of -80 to
+-90 dBc, so it reads up to 8.4 dB high at ff_hot. The Hann window keeps that
+leak out of the third bin and leaves the tone and its harmonics at their
+amplitudes, because the cycles are whole. hd3_rect_dbc prints the
+rectangular figure for comparison.
+
+Note that the steady state is not better everywhere. At ss_cold it reads
+2.5 dB worse than the old fit, -70.5 dBc, which is now the worst corner,
+15.5 dB inside the limit and in line with the -69.5 dBc that design note 32
+read from the last 100 us of a 410 us record. At ff_hot the old -71.6 dBc
+was almost entirely the start-up's.
+
+The test on a synthetic record (``tests/test_tone.py``) puts a -70 dBc third
+harmonic beside a ring of 0.1 to 0.5 V at pd's release that decays with the
+filter's time constant and distorts as its own cube. The old figure moves
+by more than 10 dB with the ring's size and the steady one stays within
+0.1 dB of -70 dBc.
+
+This closes the open item ``hd3_window`` of design note 32. The record
+keeps its length, so CI's time does not change.

@@ -38,6 +38,8 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with t
 | Reference current after ramp and after pd | at least 5 uA | 10.25 | 7.46 | 14.74 | 7.46 uA |
 | Model against transistors, centre frequency | at most 1% | 0.007 | 0.326 | 0.002 | 0.326% |
 
+The HD3 row above was fitted from 20 us after pd falls, where the start-up ring's own distortion set it. The tone bench now reads HD3 from the steady state, the whole carrier cycles from five ring time constants on, which gives -79.6, -70.5 and -91.9 dBc at tt, ss_cold and ff_hot. Its project row hd3_agree holds a Hann-windowed FFT of the same samples within 2 dB of the fit, and they differ by 0.03 dB at most at these corners (design note 42, tone records of commit 9db7678 read by the post script of commit d5cdf30).
+
 The project adds rows of its own. In the same run the carrier modes read fo 5.001 to 5.003 kHz, Q 6.42 to 6.43 and gain 12.03 to 12.09 dB at 5 kHz (clk 50 kHz), and fo 98.06 to 100.06 kHz, Q 6.43 to 6.94 and gain 11.97 to 12.23 dB at 100 kHz (clk 1 MHz, hf high), against windows of 4.85 to 5.15 and 97 to 103 kHz, Q 5 to 7 and 12 +-0.5 dB. The supply current with hf high is 343.0 uA at tt and 227.7 uA at ss_cold, but 530.3 uA at ff_hot against the project's 350 uA, so the channel's configuration ends SIGNOFF OPEN with that row in `signoff/pending` (design note 37). The reference current stays at or below 20 uA, and the OTA's DC gain that the model takes from its block run is at least 66 dB (77.3, 75.5 and 79.0 dB). Each drawn cell has its own configuration with DRC in KLayout and Magic, LVS in netgen, a row and a planted layout fault, and all four end SIGNOFF PASS in the CI of commit bb0afa2: the reference's output current (10.25, 7.46 and 14.74 uA), the clock generator's smallest gap and largest delay at 500 kHz and 1 MHz (6.50 ns and 8.62 ns at worst), the OTA's gain at vcm +-0.2 V at its four locked corners (76.8, 75.2, 77.6 and 71.0 dB at ff, 85 C, 1.62 V) and the network's charge ratios (0.070% and 0.006% at worst).
 
 The stretch rows are printed and gate nothing. Supply rejection reaches 59.3 dB against the stretch aim of 55 dB, and noise 75.0 uVrms against 50 uVrms. The standard-threshold PMOS sources that hold the OTA's gain at the hot low supply cost HD3, rejection and noise against the first drawn OTA (-90.3 dBc, 64.1 dB and 69.2 uVrms at ff_hot in the CI of commit eb685bf), all still inside the specification (design note 34). The supply current in power-down is 5.9 nA at tt. Noise is an estimate from the OTAs' .noise and the folded kT/C of each switched capacitor, as the specification asks, and not a transient measurement.
@@ -82,7 +84,7 @@ make test
 
 The project needs `signoff`, the sign-off command installed on the design machine, with ngspice and the sky130A kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make caps` reruns the design script and rewrites `spice/sigzbp_caps.spice`, from which the network's layout takes its unit counts. `make extracted` extracts the drawn network and rewrites the wiring table `python/sigzbp/scnet_extracted.txt` that the design script reads.
 
-Runs that CI does not make are make targets, each writing under build/: `make sweeps` (the model's frequency response, HD3 against amplitude, long spectrum, two-tone and alias records at tt and ss_cold), `make mismatch` (16 supply samples at ss_cold, 8 ringdown and tone samples at tt), `make crossings` (each block's shortest bench at the crossings of the ranges), `make step` (OTA charge-step overshoot), `make settling` (the OTAs' and branches' settling error at the end of each phase at fs = 1 MHz, at ss_cold and ff_hot), `make modes` (HD3 on 150-period tones, supply rejection on two mismatch samples and the 5 kHz mode's output offset, in the 5 kHz and 100 kHz modes), `make reset` (start from a V1 state of +-0.4 V) and `make ripple` (10 against 20 mV of supply tone). `make accuracy` runs the ring-down, tone, channel and supply benches at tt and ss_cold, and the network's ratio bench, at the accuracy reference (reltol 1e-4 with gear and the default trtol and chgtol), at the options of the first sign-off and at the configurations' own, and fails when a row of the chosen options lies outside its tolerance (`make -j 6 accuracy` runs the channel's runs side by side). `make profile`, after `make signoff`, runs every deck of that sign-off at one corner again with ngspice's counters and writes the CPU, timepoints and Newton iterations of each to build/profile.md. `make plots` draws the datasheet's plots from finished runs and installs matplotlib if it is missing. The model needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs. The results are recorded in the datasheet and in doc/design_notes.rst.
+Runs that CI does not make are make targets, each writing under build/: `make sweeps` (the model's frequency response, HD3 against amplitude, long spectrum, two-tone and alias records at tt and ss_cold), `make mismatch` (16 supply samples at ss_cold, 8 ringdown and tone samples at tt), `make crossings` (the startup, stability, clock generator, ring-down, tone, noise, 100 kHz ring-down and tone benches and the supply bench on two mismatch samples, once at each crossing of the ranges, with a table of every row at every crossing in build/crossings/table.md, which `make crossings_table` writes again from finished runs), `make step` (OTA charge-step overshoot), `make settling` (the OTAs' and branches' settling error at the end of each phase at fs = 1 MHz, at ss_cold and ff_hot), `make modes` (HD3 on 150-period tones, supply rejection on two mismatch samples and the 5 kHz mode's output offset, in the 5 kHz and 100 kHz modes), `make reset` (start from a V1 state of +-0.4 V) and `make ripple` (10 against 20 mV of supply tone). `make accuracy` runs the ring-down, tone, channel and supply benches at tt and ss_cold, and the network's ratio bench, at the accuracy reference (reltol 1e-4 with gear and the default trtol and chgtol), at the options of the first sign-off and at the configurations' own, and fails when a row of the chosen options lies outside its tolerance (`make -j 6 accuracy` runs the channel's runs side by side). `make profile`, after `make signoff`, runs every deck of that sign-off at one corner again with ngspice's counters and writes the CPU, timepoints and Newton iterations of each to build/profile.md. `make plots` draws the datasheet's plots from finished runs and installs matplotlib if it is missing. The model needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs. The results are recorded in the datasheet and in doc/design_notes.rst.
 
 ## 4 Files
 
