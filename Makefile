@@ -118,10 +118,14 @@ alias:
 # of each row at each crossing from their values, outside CI. --samples 0
 # keeps the mismatch rows of the outside configuration out of the first run;
 # the supply bench takes two mismatch samples. make crossings CROSSINGS=x runs
-# one crossing, and make crossings_table tables finished runs again.
+# one crossing, and make crossings_table tables finished runs again, in
+# Markdown and as the datasheet's list table (table.md, table.rst).
 CROSSINGS_JOBS  ?= $(SIGNOFF_JOBS)
-CROSSINGS_TABLE := cd python && $(PYTHON) -m sigzbp.crossings $(OUTSIDE) $(CURDIR)/build/crossings \
-                   --out $(CURDIR)/build/crossings/table.md
+CROSSINGS_TABLE := cd python && \
+                   $(PYTHON) -m sigzbp.crossings $(OUTSIDE) $(CURDIR)/build/crossings --rst \
+                     --out $(CURDIR)/build/crossings/table.rst >/dev/null && \
+                   $(PYTHON) -m sigzbp.crossings $(OUTSIDE) $(CURDIR)/build/crossings \
+                     --out $(CURDIR)/build/crossings/table.md
 
 # A missed row fails the target only after every run and the table.
 crossings: deps $(GDS)

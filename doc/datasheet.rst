@@ -43,7 +43,8 @@ cells were drawn say so.
 - Passband gain 11.98 to 12.03 dB at 50 kHz
 - Supply rejection of 59.3 dB or more for a 20 mV, 50 kHz supply tone, worst
   over corners and four mismatch samples at each
-- HD3 of -71.6 dBc or better at 200 mVpp differential input
+- HD3 of -70.5 dBc or better at 200 mVpp differential input, in the steady
+  state (section 5.2)
 - 208 uA at 1.8 V and 27 C, 5.9 nA in power-down
 - Input-referred noise of 75.0 uVrms or less over 40 to 60 kHz (estimate)
 - 5 kHz and 100 kHz carrier modes on the same circuit, clocked at 50 kHz and
@@ -325,6 +326,50 @@ corner. HD3, rejection and noise are lower than with the first drawn OTA
 69.2 uVrms in the CI of commit eb685bf), the price of the standard-threshold
 PMOS sources that hold the OTA's gain at ff, 85 C and 1.62 V (design note 34).
 
+The HD3 row of the table was fitted from 20 us after pd falls, where the
+start-up ring's own distortion set it. The tone bench now reads HD3 from the
+steady state, the whole carrier cycles from five ring time constants after
+pd falls (design note 42). The table below gives that figure beside the old
+fit and a Hann-windowed FFT of the same samples, whose difference from the
+fit is the project's row hd3_agree (at most 2 dB). The records are those of
+``signoff sim signoff/outside/sigzbp_outside.toml tone --samples 0`` on the
+extracted leaves of commit 9db7678, read by the post script of commit
+d5cdf30.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Old fit (dBc)
+     - Steady state (dBc)
+     - Hann FFT (dBc)
+   * - tt
+     - -73.47
+     - -79.59
+     - -79.57
+   * - ss_cold
+     - -73.03
+     - -70.51
+     - -70.50
+   * - ff_hot
+     - -71.57
+     - -91.89
+     - -91.89
+   * - ff, -20 C, 1.98 V, low R and C
+     - -56.37
+     - -76.51
+     - -76.46
+   * - ff, 85 C, 1.62 V, low R and C
+     - -59.64
+     - -89.20
+     - -89.11
+   * - ff, 85 C, 1.62 V, high R and C
+     - -79.66
+     - -83.57
+     - -83.85
+
+ss_cold is now the worst corner, 15.5 dB inside the limit.
+
 5.3 Rows of the project
 -----------------------
 
@@ -589,6 +634,116 @@ OTA's gain at +-0.2 V of output fell to 41.1 dB. The OTA now reads 71.0 dB
 there (its locked corner ff_hot_lowv, section 5.3), and the crossings have
 not been run again on the drawn cells, except the clock generator at ff,
 -20 C and 1.98 V (section 5.10).
+
+``make crossings`` now runs every bench that CI runs on the channel's rows
+(startup, stability, clkgen, ringdown, tone, noise, ringdown_100k and
+tone_100k, and supply on two mismatch samples) once at each crossing, and
+tables every row at every crossing in build/crossings/table.md and, as a
+list table, table.rst. The whole set is run on the drawn macro. Of the
+crossings, ss, 85 C, 1.62 V with high R and C has been run on the extracted
+leaves of commit 4baf15f (``make crossings CROSSINGS=ss_hot_lowv
+CROSSINGS_JOBS=2``), with the result below. The supply current with hf high
+misses the project's 350 uA there as well as at ff_hot, which the open item
+idd_hf covers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, 85 C, 1.62 V, high R and C
+     - Unit
+     - Status
+   * - fo
+     - 48.5 to 51.5
+     - 49.95
+     - kHz
+     - met
+   * - fo_100k
+     - 97 to 103
+     - 99.14
+     - kHz
+     - met
+   * - gain
+     - 11.5 to 12.5
+     - 11.98
+     - dB
+     - met
+   * - gain_100k
+     - 11.5 to 12.5
+     - 12.15
+     - dB
+     - met
+   * - hd3
+     - at most -55
+     - -83.32
+     - dBc
+     - met
+   * - hd3_agree
+     - -2 to 2
+     - -0.0597
+     - dB
+     - met
+   * - idd_hf
+     - at most 350
+     - 352.8
+     - uA
+     - missed
+   * - noise
+     - at most 80
+     - 71.92
+     - uVrms
+     - met
+   * - noise_stretch (stretch)
+     - at most 50
+     - 71.92
+     - uVrms
+     - missed
+   * - q
+     - 5 to 7
+     - 6.454
+     -
+     - met
+   * - q_100k
+     - 5 to 7
+     - 6.644
+     -
+     - met
+   * - rejection
+     - at least 40
+     - 63.81
+     - dB
+     - met
+   * - rejection_mismatch
+     - at least 55
+     - 63.81
+     - dB
+     - met
+   * - rejection_stretch (stretch)
+     - at least 55
+     - 63.81
+     - dB
+     - met
+   * - stability
+     - at least 60
+     - 78.18
+     - deg
+     - met
+   * - stability_cm
+     - at least 45
+     - 89.95
+     - deg
+     - met
+   * - startup
+     - at least 5
+     - 10.41
+     - uA
+     - met
+   * - startup_ceiling
+     - at most 20
+     - 10.41
+     - uA
+     - met
 
 5.7 Model agreement
 -------------------
@@ -1159,9 +1314,8 @@ the project's own.
      - A whole-channel transient costs 1.72 s of CPU a clock period alone on
        the 2 GHz machine of CI, against the 1.0 s that the plan budgets
        (tone bench at tt, design note 31).
-   * - hd3_window, supply_window, reset_runs
-     - The tone bench's HD3 reads 1 to 2 dB better than the steady state,
-       the supply record at ss_cold converges slowest, and a start from
+   * - supply_window, reset_runs
+     - The supply record at ss_cold converges slowest, and a start from
        +-0.4 V on V1 or 10 mV of ripple read up to 1 dB lower (design notes
        32 and 33).
    * - model_hd3

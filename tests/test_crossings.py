@@ -60,3 +60,11 @@ def test_limits_follow_the_includes_of_the_outside_configuration():
     assert found["noise_stretch"].stretch
     assert found["fo_100k"].low == 97
     assert math.isinf(crossings.Row("free").margin(1.0))
+
+
+def test_the_datasheet_form_is_a_list_table(tmp_path):
+    runs(tmp_path, "hd3,ss_hot_lowv,-70.2,dBc,configured\n")
+    text, _ = crossings.table(LIMITS, crossings.values(tmp_path), rst=True)
+    assert text.splitlines() == [".. list-table::", "   :header-rows: 1", "",
+                                 "   * - Row", "     - Limit", "     - Unit", "     - ss_hot_lowv",
+                                 "   * - hd3", "     - <= -55", "     - dBc", "     - -70.2 pass"]

@@ -85,8 +85,9 @@ def values(folder):
     return found
 
 
-def table(limits, found):
-    """Markdown table, a row of the sign-off a line and a crossing a column.
+def table(limits, found, rst=False):
+    """Every row of the runs a line and every crossing a column, in Markdown or
+    as a reStructuredText list table, with the number of binding misses.
 
     A cell holds the worst value over its samples; a value that can't be read
     is a miss.
@@ -96,8 +97,7 @@ def table(limits, found):
     if unknown:
         raise measure.MeasureError(f"no limits for {', '.join(unknown)}")
     corners = sorted({where for _, where in found})
-    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " |",
-             "|---|---|---|" + "---|" * len(corners)]
+    lines = [["Row", "Limit", "Unit", *corners]]
     misses = 0
     for name in names:
         row = limits[name]
@@ -115,8 +115,16 @@ def table(limits, found):
             misses += not passed and not row.stretch
             cells.append(f"{worst:.4g} {'pass' if passed else 'MISS'}")
         label = f"{name} (stretch)" if row.stretch else name
-        lines.append(f"| {label} | {row.limit} | {row.unit} | " + " | ".join(cells) + " |")
-    return "\n".join(lines) + "\n", misses
+        lines.append([label, row.limit, row.unit, *cells])
+
+    if rst:
+        text = [".. list-table::", "   :header-rows: 1", ""]
+        for line in lines:
+            text += [f"   {'*' if column == 0 else ' '} - {cell}".rstrip() for column, cell in enumerate(line)]
+        return "\n".join(text) + "\n", misses
+    text = ["| " + " | ".join(lines[0]) + " |", "|" + "---|" * len(lines[0])]
+    text += ["| " + " | ".join(line) + " |" for line in lines[1:]]
+    return "\n".join(text) + "\n", misses
 
 
 def main(argv=None):
@@ -124,9 +132,10 @@ def main(argv=None):
     parser.add_argument("config", help="configuration whose rows and includes give the limits")
     parser.add_argument("folder", type=Path, help="folder of signoff sim runs")
     parser.add_argument("--out", type=Path, help="write the table here too")
+    parser.add_argument("--rst", action="store_true", help="a list table for the datasheet")
     arguments = parser.parse_args(argv)
 
-    text, misses = table(rows(arguments.config), values(arguments.folder))
+    text, misses = table(rows(arguments.config), values(arguments.folder), arguments.rst)
     print(text, end="")
     if arguments.out:
         arguments.out.write_text(text)
