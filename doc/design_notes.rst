@@ -1450,7 +1450,11 @@ last two cycles (hd3_late_dbc) are the last 20 samples of the same window.
 The steady figure moves by 0.2 dB at most between the four-cycle window and
 its last two cycles, and the fit and the Hann FFT agree within 0.3 dB at
 every corner, so five time constants within today's record suffice and the
-record keeps its 150 periods. At ff, -20 C and 1.98 V the fit agrees with
+record keeps its 150 periods. Records of 300 periods at ff_hot and ss_cold
+(the same command with ``--at periods=300`` on commit ca46cdb), whose
+window holds 19 cycles from 220 to 598 us, read -91.88 and -70.46 dBc, and
+their last two cycles -91.70 and -70.47 dBc, against -91.89 and -70.51 dBc
+from the 150-period window. At ff, -20 C and 1.98 V the fit agrees with
 the -76.5 dBc that the last 600 us of an 800 us record read, and at ff,
 85 C and 1.62 V with low R and C it reads 1.2 dB better than that record's
 -88.0 dBc.
@@ -1458,7 +1462,8 @@ the -76.5 dBc that the last 600 us of an 800 us record read, and at ff,
 A rectangular FFT of the same cycles is no check. The few millivolts of
 ring left at 220 us decay within the window, and in a transform of four
 cycles they leak into the third bin as much as a harmonic of -80 to
--90 dBc, so it reads up to 8.4 dB high at ff_hot. The Hann window keeps that
+-90 dBc, so it reads up to 8.4 dB high at ff_hot, and still 2.3 dB high
+over the 19 cycles of the 300-period record. The Hann window keeps that
 leak out of the third bin and leaves the tone and its harmonics at their
 amplitudes, because the cycles are whole. hd3_rect_dbc prints the
 rectangular figure for comparison.
