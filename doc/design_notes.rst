@@ -1451,7 +1451,7 @@ The steady figure moves by 0.2 dB at most between the four-cycle window and
 its last two cycles, and the fit and the Hann FFT agree within 0.3 dB at
 every corner, so five time constants within today's record suffice and the
 record keeps its 150 periods. Records of 300 periods at ff_hot and ss_cold
-(the same command with ``--at periods=300`` on commit ca46cdb), whose
+(the same command with ``--at periods=300`` on commit 4baf15f), whose
 window holds 19 cycles from 220 to 598 us, read -91.88 and -70.46 dBc, and
 their last two cycles -91.70 and -70.47 dBc, against -91.89 and -70.51 dBc
 from the 150-period window. At ff, -20 C and 1.98 V the fit agrees with
