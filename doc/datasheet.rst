@@ -1058,6 +1058,11 @@ below gives them, worst of the samples.
      - not run
      - 0.95
 
+The HD3 figures above are the old fit from 20 us after pd falls. Read from
+the steady state (design note 42), the tone part of ``make modes`` on commit
+cf178c8 gives -79.3, -87.6 and -91.5 dBc at 5 kHz and -77.3, -58.6 and
+-84.2 dBc at 100 kHz, at tt, ss_cold and ff_hot.
+
 Noise is the same in every mode, because kT/C and the folding of white
 noise do not depend on fs. The OTAs' settling at fs = 1 MHz is the limit
 of the 100 kHz mode at ss_cold (design note 37): its Q is 6.94 against 7,

@@ -1474,6 +1474,66 @@ Note that the steady state is not better everywhere. At ss_cold it reads
 read from the last 100 us of a 410 us record. At ff_hot the old -71.6 dBc
 was almost entirely the start-up's.
 
+The carrier modes read the same window, counted in clock periods, when
+their records have 150 periods. The table below comes from the tone part of
+``make modes`` (``signoff sim signoff/outside/sigzbp_outside.toml tone_5k
+tone_100k --corner tt,ss_cold,ff_hot --samples 0 --at periods=150``, commit
+cf178c8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Corner
+     - Old fit (dBc)
+     - Steady fit (dBc)
+     - Hann FFT (dBc)
+     - Difference (dB)
+   * - 5 kHz
+     - tt
+     - -80.31
+     - -79.30
+     - -79.32
+     - -0.02
+   * - 5 kHz
+     - ss_cold
+     - -88.88
+     - -87.56
+     - -88.79
+     - -1.23
+   * - 5 kHz
+     - ff_hot
+     - -92.81
+     - -91.54
+     - -91.77
+     - -0.23
+   * - 100 kHz
+     - tt
+     - -76.49
+     - -77.30
+     - -77.25
+     - +0.06
+   * - 100 kHz
+     - ss_cold
+     - -60.06
+     - -58.62
+     - -58.35
+     - +0.26
+   * - 100 kHz
+     - ff_hot
+     - -70.93
+     - -84.25
+     - -85.49
+     - -1.24
+
+At 100 kHz and ss_cold the steady state reads 1.4 dB worse than the old fit,
+-58.6 dBc, which is 3.6 dB inside the 50 kHz carrier's limit. Its window
+leaves 131 uV of residual and the tone's fitted ring has Q 7.31, because the
+OTAs are still settling at fs = 1 MHz there (design note 37). The 5 kHz mode
+at ss_cold and the 100 kHz mode at ff_hot differ from their FFT by 1.2 dB,
+inside 2 dB, where the harmonic is only 15 to 25 uV. The modes' CI records
+have 80 periods and judge the gain alone, so their post prints no HD3.
+
 The test on a synthetic record (``tests/test_tone.py``) puts a -70 dBc third
 harmonic beside a ring of 0.1 to 0.5 V at pd's release that decays with the
 filter's time constant and distorts as its own cube. The old figure moves
