@@ -44,7 +44,7 @@ The project adds rows of its own. In the same run the carrier modes read fo 5.00
 
 The stretch rows are printed and gate nothing. Supply rejection reaches 59.3 dB against the stretch aim of 55 dB, and noise 75.0 uVrms against 50 uVrms. The standard-threshold PMOS sources that hold the OTA's gain at the hot low supply cost HD3, rejection and noise against the first drawn OTA (-90.3 dBc, 64.1 dB and 69.2 uVrms at ff_hot in the CI of commit eb685bf), all still inside the specification (design note 34). The supply current in power-down is 5.9 nA at tt. Noise is an estimate from the OTAs' .noise and the folded kT/C of each switched capacitor, as the specification asks, and not a transient measurement.
 
-Outside CI, `make modes` gives each mode's HD3 and supply rejection (worst -59.7 dBc and 59.2 dB, both at 100 kHz and ss_cold) and the 5 kHz mode's output offset at ff_hot (0.95 mV on two mismatch samples against 10 mV). The open items in `signoff/pending` are the supply current and the OTA's gain with hf high at fast, hot corners, the accuracy of the 1 MHz records, the clock generator's delay against the plan's 3 ns, the model's modes, the network's wiring and area, the macro, and the CPU time of a clock period (1.72 s against 1.0 s).
+Outside CI, `make modes` gives each mode's HD3 and supply rejection (worst -59.7 dBc and 59.2 dB, both at 100 kHz and ss_cold, on commit 4ea06b6; read from the steady state, HD3 there is -58.6 dBc on commit cf178c8, design note 42) and the 5 kHz mode's output offset at ff_hot (0.95 mV on two mismatch samples against 10 mV). The open items in `signoff/pending` are the supply current and the OTA's gain with hf high at fast, hot corners, the accuracy of the 1 MHz records, the clock generator's delay against the plan's 3 ns, the model's modes, the network's wiring and area, the macro, and the CPU time of a clock period (1.72 s against 1.0 s).
 
 CI, `.ci/run` on a clean clone of commit bb0afa2 with `../shared` beside it and an empty HOME, took 29.2 minutes of wall time on the eight cores of this 2 GHz machine and 155.3 minutes of CPU (user plus system time of `time bash .ci/run`), against the aims of 30 minutes and 150 CPU-minutes, with every configuration green (the channel's SIGNOFF OPEN on its listed row, the four cells' SIGNOFF PASS). The same benches took 29.9 minutes and 159.1 CPU-minutes on commit b8125d5 and 26.4 minutes and 140.6 CPU-minutes on commit af40339, all three with identical figures, so the machine's speed moves the total by about 12%, and the carrier modes' runs leave no margin under the 150 CPU-minutes; this stands in `signoff/pending` (`ci_budget`). The transient options of the channel's configuration are held against a reltol 1e-4 reference by `make accuracy` at 500 kHz, and each bench's record ends where its fit no longer moves (design notes 31 to 33).
 
