@@ -367,8 +367,21 @@ d5cdf30.
      - -79.66
      - -83.57
      - -83.85
+   * - ss, 85 C, 1.62 V, high R and C
+     - -82.10
+     - -83.32
+     - -83.38
+   * - ss, -20 C, 1.62 V, low R and C
+     - -80.00
+     - -80.55
+     - -80.49
+   * - ss, -20 C, 1.98 V, high R and C
+     - -75.17
+     - -72.83
+     - -72.82
 
-ss_cold is now the worst corner, 15.5 dB inside the limit.
+The last three rows come from runs of commits 4baf15f and 818fd16 (design
+note 42). ss_cold is now the worst corner, 15.5 dB inside the limit.
 
 5.3 Rows of the project
 -----------------------

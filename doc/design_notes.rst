@@ -1446,6 +1446,34 @@ last two cycles (hd3_late_dbc) are the last 20 samples of the same window.
      - -77.42
      - -83.71
      - 2.0
+   * - ss, 85 C, 1.62 V, high R and C
+     - -82.10
+     - -83.32
+     - -83.38
+     - -0.06
+     - -76.63
+     - -83.20
+     - 3.7
+   * - ss, -20 C, 1.62 V, low R and C
+     - -80.00
+     - -80.55
+     - -80.49
+     - +0.06
+     - -78.99
+     - -80.50
+     - 2.3
+   * - ss, -20 C, 1.98 V, high R and C
+     - -75.17
+     - -72.83
+     - -72.82
+     - +0.00
+     - -71.61
+     - -72.79
+     - 3.0
+
+The last three rows come from the crossing run of the datasheet's section
+on crossings (ss, 85 C, 1.62 V, commit 4baf15f) and from the same tone
+command at the two ss, -20 C crossings on commit 818fd16.
 
 The steady figure moves by 0.2 dB at most between the four-cycle window and
 its last two cycles, and the fit and the Hann FFT agree within 0.3 dB at
@@ -1458,6 +1486,16 @@ from the 150-period window. At ff, -20 C and 1.98 V the fit agrees with
 the -76.5 dBc that the last 600 us of an 800 us record read, and at ff,
 85 C and 1.62 V with low R and C it reads 1.2 dB better than that record's
 -88.0 dBc.
+
+Against the accuracy reference (gear, reltol 1e-4 and the default trtol
+and chgtol: ``signoff sim signoff/outside/sigzbp_accuracy.toml tone --corner
+tt`` and ``--corner ss_cold`` with ``-D transient="method=gear reltol=1e-4
+klu"``, commits c9c0cc0 and 4baf15f) the steady state reads -79.30 and
+-70.77 dBc at tt and ss_cold, so the configuration's options move it by
+-0.29 and +0.27 dB against the 2 dB tolerance, and the fit and the FFT
+differ by -0.04 and +0.02 dB there. ``python -m sigzbp.accuracy`` read and
+compared these runs' values.csv like any other. The whole of ``make
+accuracy`` was not run.
 
 A rectangular FFT of the same cycles is no check. The few millivolts of
 ring left at 220 us decay within the window, and in a transform of four
