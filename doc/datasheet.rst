@@ -652,7 +652,7 @@ not been run again on the drawn cells, except the clock generator at ff,
 (startup, stability, clkgen, ringdown, tone, noise, ringdown_100k and
 tone_100k, and supply on two mismatch samples) once at each crossing, and
 tables every row at every crossing in build/crossings/table.md and, as a
-list table, table.rst. The whole set is run on the drawn macro. Of the
+list table, table.rst. The whole set waits for the drawn macro. Of the
 crossings, ss, 85 C, 1.62 V with high R and C has been run on the extracted
 leaves of commit 4baf15f (``make crossings CROSSINGS=ss_hot_lowv
 CROSSINGS_JOBS=2``), with the result below. The supply current with hf high
