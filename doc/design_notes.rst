@@ -1366,9 +1366,9 @@ worst, the lowest of any mode, because the OTAs are still settling there.
 ===================================
 
 The tone bench fitted its harmonics from 20 us after pd fell, where the
-start-up ring is still several hundred millivolts. That ring is not the small-signal one
-and makes distortion of its own, which the fit's linear ring term does not
-model, so the signed-off HD3 was partly the start-up's. At ff, -20 C and
+start-up ring is still several hundred millivolts. That ring is not the
+small-signal one and makes distortion of its own, which the fit's linear
+ring term does not model, so the signed-off HD3 was partly the start-up's. At ff, -20 C and
 1.98 V it read -56.4 dBc with a 2.7 mV fit residual, 1.4 dB from the limit.
 
 The harmonic fit now starts five ring time constants after pd falls
