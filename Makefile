@@ -9,7 +9,10 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
 OUTSIDE    := signoff/outside/sigzbp_outside.toml
 CROSSINGS  := ss_cold_lowrc,ss_hot_lowv,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv,ff_cold_highv
-GDS        := build/gds/sigzbp_ota.gds build/gds/sigzbp_scnet.gds build/gds/sigzbp_ref.gds build/gds/sigzbp_clkgen.gds
+LEAVES     := build/gds/sigzbp_ota.gds build/gds/sigzbp_scnet.gds build/gds/sigzbp_ref.gds build/gds/sigzbp_clkgen.gds
+GDS        := $(LEAVES) build/gds/sigzbp.gds
+LEF        := build/lef/sigzbp.lef
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all deps layout channel caps extracted check test signoff ripple reset step settling alias modes crossings mismatch sweeps plots profile accuracy clean
 
@@ -44,7 +47,8 @@ check: deps
 	$(PYTHON) -m pytest -q tests
 
 # layouts and their pictures; the GDS is built, never committed
-layout: $(GDS) doc/sigzbp_ota_layout.png doc/sigzbp_scnet_layout.png doc/sigzbp_ref_layout.png doc/sigzbp_clkgen_layout.png
+layout: $(GDS) $(LEF) doc/sigzbp_ota_layout.png doc/sigzbp_scnet_layout.png doc/sigzbp_ref_layout.png doc/sigzbp_clkgen_layout.png \
+        doc/sigzbp_layout.png
 
 build/gds/sigzbp_ota.gds: layout/sigzbp_ota.py
 	$(PYTHON_EXE) layout/sigzbp_ota.py
@@ -59,6 +63,14 @@ build/gds/sigzbp_clkgen.gds: layout/sigzbp_clkgen.py
 build/gds/sigzbp_scnet.gds: layout/sigzbp_scnet.py spice/sigzbp_caps.spice
 	$(PYTHON_EXE) layout/sigzbp_scnet.py
 
+# the macro places the drawn leaves as they are built
+build/gds/sigzbp.gds: layout/sigzbp.py $(LEAVES)
+	$(PYTHON_EXE) layout/sigzbp.py
+
+# the macro's LEF, written by Magic from its GDS
+$(LEF): build/gds/sigzbp.gds layout/sigzbp_lef.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sigzbp_lef.tcl </dev/null
+
 doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $*
 
@@ -72,7 +84,7 @@ test: check signoff
 CORES        := $(shell nproc)
 SIGNOFF_JOBS ?= $(shell if [ $(CORES) -gt 4 ]; then echo $$(( $(CORES) * 3 / 4 )); else echo $(CORES); fi)
 
-signoff: deps $(GDS) build/scnet_extracted.txt
+signoff: deps $(GDS) $(LEF) build/scnet_extracted.txt
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
