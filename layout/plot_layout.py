@@ -42,7 +42,7 @@ title = db.DText(f"{CELL}, drawn layout", db.DTrans(db.DVector(box.left, box.top
 cell.shapes(view.active_cellview().layout().layer(70, 5)).insert(title)
 frame = box.enlarged(2.0 * scale, 5.0 * scale)
 PNG.parent.mkdir(parents=True, exist_ok=True)
-height = 1300 if CELL == "sigzbp_ota" else 1000
+height = {"sigzbp_ota": 1300, "sigzbp": 600}.get(CELL, 1000)
 width = round(height * frame.width() / frame.height())
 view.zoom_box(frame)
 view.save_image_with_options(str(PNG), width, height, 0, 0, 0, db.DBox(), False)

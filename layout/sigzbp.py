@@ -203,17 +203,18 @@ class Channel:
                 hline("met4", self.x(self.u_tap), tap, y)
                 square("via3", tap, y, 0.2)
 
-    def summing(self, twins, leave):
-        """Summing nodes from the network's edge at leave to the middle of the OTA's input columns."""
-        for net, pin, sign in zip(twins, ("inn", "inp"), (1, -1)):
+    def summing(self, leave):
+        """Summing nodes from the network's edge at +-leave to the middle of
+        the OTA's input columns, the p node to inn and the n node to inp."""
+        for pin, sign in (("inn", 1), ("inp", -1)):
             start = self.x(1.0)
             hline("met2", self.edge, start, sign * leave)
             vline("met2", start, sign * leave, sign * SUMMING_Y)
             hline("met2", start, self.x(self.u_tap), sign * SUMMING_Y)
             stack(self.x(self.u_tap), sign * SUMMING_Y, "met2", "met4")
             end = self.ota.column(pin).center()
-            hline("met4", self.x(self.u_tap), end.x, sign * SUMMING_Y)
-            square("via3", end.x, sign * SUMMING_Y, 0.2)
+            hline("met4", self.x(self.u_tap), end.x, end.y)
+            square("via3", end.x, end.y, 0.2)
 
     def outputs(self, twins, track, onward):
         """OTA outputs up or down the channel to the network's output tracks,
@@ -267,8 +268,8 @@ def build():
 
     for channel in (left, right):
         channel.taps()
-    left.summing(("s1p", "s1n"), network.point("s1p").y)
-    right.summing(("s2p", "s2n"), network.point("s2p").y)
+    left.summing(network.point("s1p").y)
+    right.summing(network.point("s2p").y)
 
     # clock generator's outputs, straight off its columns to the left bundle
     feed = left.x(left.u_feed)

@@ -52,3 +52,26 @@ def test_an_ideal_wire_load_is_found():
     assert ideal(text) == ["cw_a a vss 60f"]
     assert ideal(text.replace("cw_a", "Rwire")) == ["Rwire a vss 60f"]
     assert ideal(".subckt top a\nx1 a\n+ b sigzbp_ota\n.ends\n") == []
+
+
+def instances(text, name):
+    """Instance name to (nodes, cell) inside one subcircuit."""
+    found, inside = {}, False
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = re.sub(r"\s\$.*", "", line).split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].lower().startswith("x"):
+            found[words[0]] = (words[1:-1], words[-1])
+    return found
+
+
+def test_macro_connects_the_leaves_as_the_biquad_does():
+    macro = instances((SPICE / "sigzbp.spice").read_text(), "sigzbp")
+    biquad = instances((SPICE / "sigzbp_biquad.spice").read_text(), "sigzbp_biquad")
+    assert {"xnet", "xota1", "xota2"} <= set(biquad)
+    for name, connection in biquad.items():
+        assert macro.get(name) == connection
+    assert {cell for _, cell in macro.values()} == {"sigzbp_ref", "sigzbp_clkgen", "sigzbp_scnet", "sigzbp_ota"}
