@@ -33,7 +33,6 @@ rinp sense_p inp 1k
 rinn sense_n inn 1k
 
 xdut vdd 0 pd hf clk inp inn outp outn smp sigzbp
-.include wires.inc
 xadc vdd 0 smp outp outn adcp adcn adc_load
 
 .control

@@ -18,7 +18,6 @@ rinp cm_s inp 1k
 rinn cm_s inn 1k
 
 xdut vdd 0 pd hf clk inp inn outp outn smp sigzbp
-.include wires.inc
 xadc vdd_adc 0 smp outp outn adcp adcn adc_load
 
 .control

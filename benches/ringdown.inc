@@ -24,7 +24,6 @@ rinp in_p inp 1k
 rinn in_n inn 1k
 
 xdut vdd 0 pd hf clk inp inn outp outn smp sigzbp
-.include wires.inc
 xadc vdd 0 smp outp outn adcp adcn adc_load
 
 .control

@@ -40,16 +40,15 @@ rinp in_p inp 1k
 rinn in_n inn 1k
 
 xdut vdd 0 pd hf clk inp inn outp outn smp sigzbp
-.include wires.inc
 xadc vdd 0 smp outp outn adcp adcn adc_load
 
 .control
 set num_threads=1
-save v(xdut.p1) v(xdut.p2) v(xdut.xbq.v1p) v(xdut.xbq.v1n) v(xdut.xbq.xnet.b5p) v(xdut.xbq.xnet.b5n) v(xdut.xbq.xnet.t5p) v(xdut.xbq.xnet.t5n) v(xdut.xbq.xnet.b6p) v(xdut.xbq.xnet.b6n) v(xdut.xbq.xnet.t6p) v(xdut.xbq.xnet.t6n) v(outp) v(outn) v(xdut.xbq.xnet.b46p) v(xdut.xbq.xnet.b46n) v(xdut.xbq.s1p) v(xdut.xbq.s1n)
+save v(xdut.p1) v(xdut.p2) v(xdut.v1p) v(xdut.v1n) v(xdut.xnet.b5p) v(xdut.xnet.b5n) v(xdut.xnet.t5p) v(xdut.xnet.t5n) v(xdut.xnet.b6p) v(xdut.xnet.b6n) v(xdut.xnet.t6p) v(xdut.xnet.t6n) v(outp) v(outn) v(xdut.xnet.b46p) v(xdut.xnet.b46n) v(xdut.s1p) v(xdut.s1n)
 tran $&tstep $&tstop 0 $&tmax
 
 let out = v(outp) - v(outn)
-let branch = v(xdut.xbq.xnet.b46p) - v(xdut.xbq.xnet.b46n) - v(xdut.xbq.s1p) + v(xdut.xbq.s1n)
+let branch = v(xdut.xnet.b46p) - v(xdut.xnet.b46n) - v(xdut.s1p) + v(xdut.s1n)
 
 * length of a normal phase 1, the period before
 meas tran p1_rise when v(xdut.p1)=0.9 rise=1 td=$&before
@@ -71,8 +70,8 @@ let branch_pct = 100 * abs((branch_open - branch_final) / (out_final - out_start
 let switches_pct = branch_pct - ota2_pct
 
 * phase 2: V1 and the k5 branch, which samples it
-let v1 = v(xdut.xbq.v1p) - v(xdut.xbq.v1n)
-let branch5 = v(xdut.xbq.xnet.b5p) - v(xdut.xbq.xnet.t5p) - v(xdut.xbq.xnet.b5n) + v(xdut.xbq.xnet.t5n)
+let v1 = v(xdut.v1p) - v(xdut.v1n)
+let branch5 = v(xdut.xnet.b5p) - v(xdut.xnet.t5p) - v(xdut.xnet.b5n) + v(xdut.xnet.t5n)
 meas tran p2_rise when v(xdut.p2)=0.9 rise=1 td=$&before2
 meas tran p2_fall when v(xdut.p2)=0.9 fall=1 td=$&before2
 meas tran held2_rise when v(xdut.p2)=0.9 rise=1 td=$&rise2
@@ -81,7 +80,7 @@ meas tran v1_open find v1 at=$&open2
 meas tran v1_final find v1 at=$&final2
 meas tran branch5_open find branch5 at=$&open2
 meas tran branch5_final find branch5 at=$&final2
-let branch6 = v(xdut.xbq.xnet.b6p) - v(xdut.xbq.xnet.t6p) - v(xdut.xbq.xnet.b6n) + v(xdut.xbq.xnet.t6n)
+let branch6 = v(xdut.xnet.b6p) - v(xdut.xnet.t6p) - v(xdut.xnet.b6n) + v(xdut.xnet.t6n)
 meas tran out2_open find out at=$&open2
 meas tran out2_final find out at=$&final2
 meas tran branch6_open find branch6 at=$&open2

@@ -24,11 +24,10 @@ rinn in_n inn 1k
 * Outside sign-off, kick gives V1 a start state of that many volts a period
 * after the reset, by a bench charge of C1 kick/2 on each summing node.
 .param kick=0 c1=10.67p
-ikickp xdut.xbq.s1p 0 pulse(0 {kick*c1*fs} {6/fs} 1n 1n {0.5/fs} 1)
-ikickn 0 xdut.xbq.s1n pulse(0 {kick*c1*fs} {6/fs} 1n 1n {0.5/fs} 1)
+ikickp xdut.s1p 0 pulse(0 {kick*c1*fs} {6/fs} 1n 1n {0.5/fs} 1)
+ikickn 0 xdut.s1n pulse(0 {kick*c1*fs} {6/fs} 1n 1n {0.5/fs} 1)
 
 xdut vdd 0 pd hf clk inp inn outp outn smp sigzbp
-.include wires.inc
 xadc vdd 0 smp outp outn adcp adcn adc_load
 
 .control
