@@ -32,8 +32,10 @@ the transistors or from the real-number model. In the transistor runs of
 sections 5.2 and 5.3 every cell (reference, clock generator, both OTAs and
 the switched-capacitor network) is the netlist extracted from its drawn
 layout, and the wires between the cells are estimates in
-``benches/wires.inc``. Records of earlier sections that were made before the
-cells were drawn say so.
+``benches/wires.inc``. The drawn macro (section 5.12) replaces those
+estimates, and the channel's benches now simulate its flat extraction.
+Records of earlier sections that were made before the cells were drawn say
+so.
 
 2. Features
 ===========
@@ -690,7 +692,8 @@ dummies around each half and the columns' own dummies, and two switch blocks
 a half with their tracks. It is over its budget because columns of unequal
 length leave dummies beside them and the switch blocks and channels take 36%
 of the height (open item ``scnet_area``). The leaves add up to 0.228 mm2
-before the macro's wiring. Area does not bind.
+before the macro's wiring, and the drawn macro is 0.413 mm2 (section 5.12).
+Area does not bind.
 
 5.9 Switched-capacitor network
 ------------------------------
@@ -909,6 +912,45 @@ of the 100 kHz mode at ss_cold (design note 37): its Q is 6.94 against 7,
 and its HD3 and rejection are the lowest of the three modes. The
 real-number model runs at 500 kHz only.
 
+5.12 Macro
+----------
+
+The macro ``sigzbp`` is drawn by ``layout/sigzbp.py`` from the built GDS of
+the four leaves. The network sits in the middle, OTA1 and OTA2 on either
+side of it, each turned so that its axis lies on the network's axis, and the
+clock generator and the reference above and below OTA1 (design note 44).
+Phases, bias, vcm, pd and supplies run down the channel between OTA1 and the
+network on met4 over a met3 ground, as far past the axis on one side as on
+the other, and seven of them cross over the network to OTA2. The summing
+node wires are straight and of equal length on both halves. A vdd ring and
+a vss ring on met3 and met4 surround the macro, and vss alone taps the
+substrate. The macro uses met1 to met4, and its LEF, written by Magic from
+the GDS, blocks met5 over the whole outline.
+
+The table below gives the macro's figures, from ``signoff run
+signoff/sigzbp_macro.toml`` on commit 0e80ff8 (extracted macro).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size
+     - 928.2 x 444.8 um, 0.413 mm2
+   * - Pins
+     - vdd (ring, left edge), vss (top edge), clk and smp (top edge), pd
+       and hf (bottom edge), inp and inn (left edge), outp and outn (right
+       edge)
+   * - Ring-down fo, 60 periods (row macro_fo, 48.5 to 51.5 kHz)
+     - 50.029, 49.847 and 50.047 kHz at tt, ss_cold and ff_hot
+   * - Largest phase coupling into a summing node
+     - 0.716 fF (p1_b into s1p), halves within 0.3%
+
+The drawn macro is shown below (``make layout`` from the GDS).
+
+.. image:: sigzbp_layout.png
+   :alt: sigzbp, drawn layout
+
 6. Typical characteristics
 ==========================
 
@@ -1070,11 +1112,13 @@ the open items.
 ===============
 
 CI runs ``make test`` from ``.ci/run``: the design, measurement, model and
-layout tests, then ``signoff run`` on ``signoff/sigzbp.toml`` and on the
+layout tests, then ``signoff run`` on ``signoff/sigzbp.toml``, on the
 configurations of the four drawn cells, ``signoff/sigzbp_ref.toml``,
 ``signoff/sigzbp_clkgen.toml``, ``signoff/sigzbp_ota.toml`` and
-``signoff/sigzbp_scnet.toml``. Six faults are planted in copies of the
-project, and each must fail its check.
+``signoff/sigzbp_scnet.toml``, and on the macro's,
+``signoff/sigzbp_macro.toml``. Seven faults are planted in copies of the
+project, and each must fail its check. The two circuit faults of the
+channel rebuild the macro as well as their leaf.
 
 .. list-table::
    :header-rows: 1
@@ -1104,13 +1148,18 @@ project, and each must fail its check.
      - each delay chain's second capacitor on the chain's middle node
        instead of its slow node in the clock generator's layout
      - LVS
+   * - summing_wires_crossed
+     - OTA1's two summing-node wires crossed beside the network in the
+       macro's layout
+     - LVS
 
 9. What is not covered
 ======================
 
 - Noise is an estimate from .noise and folded kT/C, not a measurement.
-- Every cell is drawn and extracted, but the wires between the cells are
-  estimates and no macro is drawn yet.
+- The macro is drawn and its extraction replaces the estimated wires in the
+  channel's benches, but the locked rows of section 5.2 have not yet been
+  run on it in CI.
 - The 5 kHz and 100 kHz modes have fo, Q, gain and current rows on the
   transistors. Their HD3, rejection and offset are records of ``make modes``,
   and the real-number model runs at 500 kHz only.
@@ -1167,7 +1216,9 @@ the project's own.
    * - model_hd3
      - The model reads HD3 far below the transistors at ss_cold, where the
        distortion is made in the filter (section 7).
-   * - scnet_area, scnet_summing_wiring, macro_drawn,
-       macro_met5_obstruction, macro_extracted_rows
-     - The network's area and summing-node wiring are over their budgets,
-       and the macro with its LEF is not drawn yet.
+   * - scnet_area, scnet_summing_wiring, macro_area, macro_extracted_rows,
+       wires_estimate_readers
+     - The network's area and summing-node wiring and the macro's area are
+       over their budgets, the locked rows have not run on the macro in a
+       whole sign-off yet, and the design script still reads the estimated
+       wires.

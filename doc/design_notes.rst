@@ -7,9 +7,9 @@ cause and its fix. Figures name the run that made them. Notes 1 to 11 come
 from the first circuit, notes 12 to 21 from closing the corners and drawing
 the OTA, notes 22 to 25 from the real-number model, notes 26 to 30 from
 drawing the switched-capacitor network, notes 31 to 33 from cutting the
-cost of the simulations, and notes 34 to 38 from drawing the reference and
+cost of the simulations, notes 34 to 38 from drawing the reference and
 the clock generator, the OTA's gain at the hot low supply and the carrier
-modes.
+modes, and notes 44 to 47 from drawing the macro.
 
 1. Damping lost with the usual phase assignment
 ===============================================
@@ -1361,3 +1361,59 @@ offset is 0.07 uV. On two fixed-seed mismatch samples it is 0.59 and
 tones and its supply rejection on two mismatch samples, which the datasheet
 lists. At 100 kHz and ss_cold HD3 is -59.7 dBc and rejection 59.2 dB at
 worst, the lowest of any mode, because the OTAs are still settling there.
+
+44. Macro floorplan with the OTAs turned
+========================================
+
+The plan places each OTA upright beside the network, but the drawn OTA has
+its inp column on one side and its inn column on the other, 93.4 um apart,
+so one summing node would have had to go round the OTA. Each OTA is turned
+a quarter instead, OTA2 as the mirror image of OTA1, so that the OTA's axis
+lies on the network's axis. Both summing-node wires are then straight and
+of equal length, 46.7 um off the axis, and each meets its input column in
+the middle. Because the OTA's outp sits beside its inp, each output wire
+crosses to the other half in the channel, over the summing-node wires of
+both halves alike. The turned OTAs are 205.1 um wide instead of 101.8 um,
+so the macro is 928.2 x 444.8 um, 0.413 mm2, against about 0.32 mm2 in the
+plan (``layout/sigzbp.py`` on the commit of this note).
+
+In the macro's extraction every phase line couples 0.72 fF or less into
+a summing node, and the two halves of every phase agree within 0.3%
+(p1_b: 0.716 and 0.718 fF on s1p and s1n, of which the network alone gives
+0.381; ``signoff extract signoff/sigzbp_macro.toml sigzbp``). The extra
+0.33 fF comes from p1_b's met4 line along the OTA's axis, which crosses the
+input pair's gate tracks. ib1 couples 23.7 and 7.6 aF into s1p and s1n,
+which differ by more than 10% but by less than the 0.1 fF floor.
+
+45. Macro taps placed at the origin
+===================================
+
+The first drawn macro failed LVS with every port on one net with the
+substrate. The leaves' label positions had been read as displacement
+vectors, which a placement rotates but does not move, so the OTA's axis taps
+were dropped into the network near the origin. The labels are now read as
+points. The next layout missed the OTAs' bias and supply columns by 1 um,
+because the tap was stepped away from each column's end instead of into it
+(LVS: 143 nets in the layout against 135). A connectivity check of the
+built GDS in KLayout, each leaf's labelled pins against the schematic's
+nets, found both in seconds.
+
+46. met5 obstruction missing from the LEF
+=========================================
+
+Painting obsm5 over the macro in Magic left nothing, so the first LEF had
+no obstruction on met5. The kit's Magic technology locks the obstruction
+layers against painting. ``layout/sigzbp_lef.tcl`` unlocks them before it
+paints, and the LEF then holds one met5 rectangle over the whole outline,
+which ``tests/test_lef.py`` checks against the LEF's size and the GDS.
+
+47. Ground under the bundles against wide-metal spacing
+=======================================================
+
+The met3 ground under each bundle was first cut 0.3 um around each of the
+bundle's vias. Being wider than 3 um, it needs 0.4 um to other met3
+(m3.3cd, met3.3d), and holes of neighbouring lines at nearby heights left
+notches and necks of ground between them (163 errors in KLayout, 654 in
+Magic). The holes now keep 0.45 um, and holes within 0.4 um of each other
+merge into one rectangle before they are cut. Each ground is one piece on
+vss.

@@ -46,7 +46,7 @@ Outside CI, `make modes` gives each mode's HD3 and supply rejection (worst -59.7
 
 CI, `.ci/run` on a clean clone of commit bb0afa2 with `../shared` beside it and an empty HOME, took 29.2 minutes of wall time on the eight cores of this 2 GHz machine and 155.3 minutes of CPU (user plus system time of `time bash .ci/run`), against the aims of 30 minutes and 150 CPU-minutes, with every configuration green (the channel's SIGNOFF OPEN on its listed row, the four cells' SIGNOFF PASS). The same benches took 29.9 minutes and 159.1 CPU-minutes on commit b8125d5 and 26.4 minutes and 140.6 CPU-minutes on commit af40339, all three with identical figures, so the machine's speed moves the total by about 12%, and the carrier modes' runs leave no margin under the 150 CPU-minutes; this stands in `signoff/pending` (`ci_budget`). The transient options of the channel's configuration are held against a reltol 1e-4 reference by `make accuracy` at 500 kHz, and each bench's record ends where its fit no longer moves (design notes 31 to 33).
 
-The drawn cells are shown below (pictures made by `make layout` from the GDS): the reference (91.4 x 103.2 um), the clock generator (77.7 x 32.7 um), the OTA with its CMFB (101.8 x 205.1 um) and the switched-capacitor network (438.0 x 397.6 um).
+The drawn cells are shown below (pictures made by `make layout` from the GDS): the reference (91.4 x 103.2 um), the clock generator (77.7 x 32.7 um), the OTA with its CMFB (101.8 x 205.1 um), the switched-capacitor network (438.0 x 397.6 um) and the macro that places them (928.2 x 444.8 um). The macro has a configuration of its own, `signoff/sigzbp_macro.toml`, with DRC, LVS, its LEF check and a 60-period ring-down on its extraction (fo 50.029, 49.847 and 50.047 kHz at tt, ss_cold and ff_hot, SIGNOFF PASS on commit 0e80ff8), and the channel's benches simulate its flat extraction in place of the estimated wires between the cells.
 
 ![sigzbp_ref, drawn layout](doc/sigzbp_ref_layout.png)
 
@@ -55,6 +55,8 @@ The drawn cells are shown below (pictures made by `make layout` from the GDS): t
 ![sigzbp_ota, drawn layout](doc/sigzbp_ota_layout.png)
 
 ![sigzbp_scnet, drawn layout](doc/sigzbp_scnet_layout.png)
+
+![sigzbp, drawn layout](doc/sigzbp_layout.png)
 
 ## 2 Ports
 
@@ -73,7 +75,7 @@ The top cell `sigzbp` (spice/sigzbp.spice) has the ports below.
 
 ## 3 Use
 
-`make` simulates the whole channel at the typical corner and prints its figures. `make test` runs what CI runs: the design and measurement tests, then `signoff run` on every configuration in signoff/, then the list of open items. Both install the Python packages of requirements.txt when they are missing, and build the GDS of the four drawn cells from layout/sigzbp_ref.py, layout/sigzbp_clkgen.py, layout/sigzbp_ota.py and layout/sigzbp_scnet.py with `$PYTHON_EXE`, which must have the klayout module.
+`make` simulates the whole channel at the typical corner and prints its figures. `make test` runs what CI runs: the design and measurement tests, then `signoff run` on every configuration in signoff/, then the list of open items. Both install the Python packages of requirements.txt when they are missing, and build the GDS of the four drawn cells from layout/sigzbp_ref.py, layout/sigzbp_clkgen.py, layout/sigzbp_ota.py and layout/sigzbp_scnet.py, and the macro's from layout/sigzbp.py, with `$PYTHON_EXE`, which must have the klayout module. The macro's LEF, build/lef/sigzbp.lef, is written by Magic from layout/sigzbp_lef.tcl.
 
 ```
 make
@@ -89,8 +91,8 @@ Runs that CI does not make are make targets, each writing under build/: `make sw
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the capacitors written by the design script |
-| layout/ | klayout.db scripts of the four drawn cells, and the script that draws their pictures |
-| benches/ | ngspice decks, one a figure group, with their post scripts; the bodies that the carrier modes' decks share (*.inc); the estimated wires between the cells (wires.inc); the phase-line loads of the clock generator's bench (clkgen_loads.inc, written by python/sigzbp/phase_loads.py from the extracted network and OTA) |
+| layout/ | klayout.db scripts of the four drawn cells and of the macro, the Magic script that writes the macro's LEF, and the script that draws their pictures |
+| benches/ | ngspice decks, one a figure group, with their post scripts; the bodies that the carrier modes' decks share (*.inc); the estimated wires between the cells that the design script still reads (wires.inc); the phase-line loads of the clock generator's bench (clkgen_loads.inc, written by python/sigzbp/phase_loads.py from the extracted network and OTA) |
 | python/sigzbp/ | design script, charge model of the netlist, measurement code, noise estimate, model runner and sweeps |
 | sv/ | real-number SystemVerilog model of the channel and its testbench |
 | tests/ | tests of the design script, the measurement code and the model, and the planted faults |
