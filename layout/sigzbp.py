@@ -24,15 +24,14 @@ SHIELD_FROM = 3.0
 BUS = ["p1", "p1_b", "p2", "p2_b", "pd", "vcm", "ib2"]
 LEFT_LINES = BUS + ["ib1", "p1d", "p1d_b", "p2d", "p2d_b", "vdd", "vss"]
 RIGHT_LINES = BUS + ["vdd", "vss"]
-BUS_LOW = 201.0       # lowest crossing, 2.2 um over the network
+BUS_CLEARANCE = 2.2   # network to the lowest crossing
 
 # The OTA's phases enter on its axis: p1 and p2 on met3 to its near end, p1_b
-# and p2_b on met4 to its far end. Their feeds reach the axis by jogs from
-# ENTRY, clear of the network's stubs.
+# and p2_b on met4 to its far end. Each leaves its line at the first height,
+# clear of the network's stubs, and jogs to the second beside the OTA.
 AXIS = {"p1": (-5.2, -0.4, "met3"), "p2": (5.2, 0.4, "met3"), "p1_b": (-6.0, -0.5, "met4"),
         "p2_b": (6.0, 0.5, "met4")}
 COLUMNS = ["vss", "vdd", "ib", "pd", "vcm"]
-SUMMING_Y = 46.7      # summing-node wires, straight over each OTA's input column
 
 # ------------------------------------------------------------------ rings
 RING = 4.0
@@ -116,15 +115,17 @@ class Leaf:
                     self.pins[shape.text.string] = (point.to_dtype(layout.dbu),
                                                     under[0].to_dtype(layout.dbu) if under else None)
 
-    def place(self, orientation, **edges):
-        """Turn, then move so that the named edges of the box land where asked."""
+    def place(self, orientation, axis_pin="p1", **edges):
+        """Turn, then move so that the named edges of the box, or the axis
+        through axis_pin, land where asked."""
         turned = db.DTrans(orientation) * self.cell.dbbox()
+        axis = db.DTrans(orientation) * self.pins[axis_pin][0] if axis_pin in self.pins else turned.center()
         shift = {"left": (turned.left, 0), "right": (turned.right, 0), "bottom": (turned.bottom, 1),
-                 "top": (turned.top, 1), "middle": (turned.center().y, 1)}
+                 "top": (turned.top, 1), "axis": (axis.y, 1)}
         move = [0.0, 0.0]
         for edge, at in edges.items():
-            now, axis = shift[edge]
-            move[axis] = at - now
+            now, index = shift[edge]
+            move[index] = at - now
         return Placed(self, db.DTrans(orientation, db.DVector(*move)))
 
 
@@ -136,10 +137,6 @@ class Placed:
 
     def point(self, net):
         return self.trans * self.leaf.pins[net][0]
-
-    def at(self, x, y):
-        """A point given in the leaf's own frame."""
-        return self.trans * db.DPoint(x, y)
 
     def column(self, net, mirrored=False):
         """The pin's metal in the macro's frame; mirrored takes its twin across the leaf's axis."""
@@ -207,19 +204,19 @@ class Channel:
         """Summing nodes from the network's edge at +-leave to the middle of
         the OTA's input columns, the p node to inn and the n node to inp."""
         for pin, sign in (("inn", 1), ("inp", -1)):
+            end = self.ota.column(pin).center()
             start = self.x(1.0)
             hline("met2", self.edge, start, sign * leave)
-            vline("met2", start, sign * leave, sign * SUMMING_Y)
-            hline("met2", start, self.x(self.u_tap), sign * SUMMING_Y)
-            stack(self.x(self.u_tap), sign * SUMMING_Y, "met2", "met4")
-            end = self.ota.column(pin).center()
+            vline("met2", start, sign * leave, end.y)
+            hline("met2", start, self.x(self.u_tap), end.y)
+            stack(self.x(self.u_tap), end.y, "met2", "met4")
             hline("met4", self.x(self.u_tap), end.x, end.y)
             square("via3", end.x, end.y, 0.2)
 
-    def outputs(self, twins, track, onward):
+    def outputs(self, track, onward):
         """OTA outputs up or down the channel to the network's output tracks,
         each crossing to the other half, since the OTA's outp sits beside its inp."""
-        for net, pin, which, sign in zip(twins, ("outp", "outn"), ("a", "b"), (1, -1)):
+        for pin, which, sign in (("outp", "a", 1), ("outn", "b", -1)):
             x = self.x(self.u_out[which])
             via = self.x(0.8)
             y = sign * track
@@ -251,8 +248,8 @@ def build():
     ota = Leaf("sigzbp_ota")
     left = Channel(-1, left_edge, LEFT_LINES, "ib1")
     right = Channel(1, right_edge, RIGHT_LINES, "ib2")
-    ota1 = left.ota = ota.place(db.DTrans.R90, right=left.x(left.u_ota), middle=0.0)
-    ota2 = right.ota = ota.place(db.DTrans.M45, left=right.x(right.u_ota), middle=0.0)
+    ota1 = left.ota = ota.place(db.DTrans.R90, right=left.x(left.u_ota), axis=0.0)
+    ota2 = right.ota = ota.place(db.DTrans.M45, left=right.x(right.u_ota), axis=0.0)
 
     # clock generator above OTA1 and reference below it, both clear of the summing nodes
     beside = left.x(left.u_ota + 2.0)
@@ -282,18 +279,24 @@ def build():
         stack(feed, y, "met2", "met4")
         left.to_line(name, y, left.u_feed)
 
-    # reference's bias outputs and pd, across its upper half clear of its capacitors
-    for name, height in (("ib1", 86.5), ("ib2", 88.35), ("vcm", 74.05), ("pd", 99.0)):
+    # reference's bias outputs and pd, off the upper ends of their columns
+    # Taps closer than a track step down, so that their lines keep apart.
+    taken = []
+    for name in ("pd", "ib2", "ib1", "vcm"):
         column = ref.column(name)
-        y = ref.at(0, height).y
+        y = column.top - 1.0
+        while any(abs(y - other) < 0.8 for other in taken):
+            y -= 0.8
+        taken.append(y)
         square("via3", column.center().x, y, 0.2)
         hline("met4", column.center().x, feed, y)
         stack(feed, y, "met2", "met4")
         left.to_line(name, y, left.u_feed)
 
     # rings
-    inner = db.DBox(ota1.box.left - MARGIN, -(BUS_LOW + PITCH * len(BUS) + MARGIN),
-                    ota2.box.right + MARGIN, BUS_LOW + PITCH * len(BUS) + MARGIN)
+    bus_low = network.box.top + BUS_CLEARANCE
+    inner = db.DBox(ota1.box.left - MARGIN, -(bus_low + PITCH * len(BUS) + MARGIN),
+                    ota2.box.right + MARGIN, bus_low + PITCH * len(BUS) + MARGIN)
     rings = {}
     for k, name in enumerate(("vss", "vdd")):
         ring = inner.enlarged(RING_GAP * k + RING * (k + 1), RING_GAP * k + RING * (k + 1))
@@ -310,7 +313,7 @@ def build():
     # bus over the network
     tops = {}
     for k, name in enumerate(BUS):
-        y = BUS_LOW + PITCH * k
+        y = bus_low + PITCH * k
         hline("met4", left.line_x(name), right.line_x(name), y)
         tops[name] = y
     for channel in (left, right):
@@ -325,8 +328,8 @@ def build():
         tops = {name: tops[name] for name in BUS}
 
     # outputs and their crossings
-    left.outputs(("v1p", "v1n"), network.point("v1p").y, None)
-    right.outputs(("outp", "outn"), network.point("outp").y, outline.right)
+    left.outputs(network.point("v1p").y, None)
+    right.outputs(network.point("outp").y, outline.right)
     for sign, name in ((1, "outp"), (-1, "outn")):
         label("met2_label", name, outline.right - 0.3, sign * network.point("outp").y)
 
@@ -349,10 +352,10 @@ def build():
         label("met4_label", name, x, outline.top - 0.3)
 
     # the reference's supplies, pd and hf down to the bottom edge
-    for name, height in (("pd", 38.0), ("hf", 38.0), ("vdd", 40.0), ("vss", 1.5)):
+    for name in ("pd", "hf", "vdd", "vss"):
         column = ref.column(name)
         x = column.center().x
-        y = ref.at(0, height).y
+        y = column.bottom + 1.1
         square("via3", x, y, 0.2)
         if name in rings:
             ring = rings[name]
@@ -377,7 +380,7 @@ def build():
         groups = holes.sized(200).merged()
         holes = db.Region([(holes & db.Region(group)).bbox() for group in groups.each()])
     for x0, x1, ground_x in shield_shapes:
-        shield = db.Region(db.Box(round(x0 * 1000), round(-BUS_LOW * 1000), round(x1 * 1000), round(BUS_LOW * 1000)))
+        shield = db.Region(db.Box(round(x0 * 1000), round(-bus_low * 1000), round(x1 * 1000), round(bus_low * 1000)))
         shield -= holes
         shield = shield.sized(-300).sized(300) & shield
         shapes["met3"].insert(shield)
