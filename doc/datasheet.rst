@@ -928,7 +928,8 @@ substrate. The macro uses met1 to met4, and its LEF, written by Magic from
 the GDS, blocks met5 over the whole outline.
 
 The table below gives the macro's figures, from ``signoff run
-signoff/sigzbp_macro.toml`` on commit 0e80ff8 (extracted macro).
+signoff/sigzbp_macro.toml`` on commit 7eb7b34 (extracted macro, the same
+figures as on commit 0e80ff8).
 
 .. list-table::
    :header-rows: 1
@@ -945,6 +946,17 @@ signoff/sigzbp_macro.toml`` on commit 0e80ff8 (extracted macro).
      - 50.029, 49.847 and 50.047 kHz at tt, ss_cold and ff_hot
    * - Largest phase coupling into a summing node
      - 0.716 fF (p1_b into s1p), halves within 0.3%
+
+Every locked row and every row of the project's own is met on the
+extracted macro except idd_hf, which stays open (532.5 uA at ff_hot), in
+the fault-free baseline of ``signoff run signoff/sigzbp.toml --only
+faults`` on commit 0e80ff8 (extracted macro for the channel's benches,
+extracted leaves for the block benches). The worst figures are carrier gain
+11.97 dB, fo 49.85 to 50.05 kHz, Q 6.50, gain 12.03 dB, HD3 -71.1 dBc,
+rejection 55.5 dB, noise 75.0 uVrms, supply current 209.3 uA, phase margins
+75.4 and 89.7 deg, reference current 7.46 uA and model error 0.315%. The
+rejection is 3.8 dB lower than with the estimated wires (open item
+``macro_rejection``).
 
 The drawn macro is shown below (``make layout`` from the GDS).
 
@@ -1158,8 +1170,8 @@ channel rebuild the macro as well as their leaf.
 
 - Noise is an estimate from .noise and folded kT/C, not a measurement.
 - The macro is drawn and its extraction replaces the estimated wires in the
-  channel's benches, but the locked rows of section 5.2 have not yet been
-  run on it in CI.
+  channel's benches. The figures of sections 5.2 and 5.3 still come from the
+  estimated wires, and section 5.12 gives the macro's.
 - The 5 kHz and 100 kHz modes have fo, Q, gain and current rows on the
   transistors. Their HD3, rejection and offset are records of ``make modes``,
   and the real-number model runs at 500 kHz only.
@@ -1216,9 +1228,9 @@ the project's own.
    * - model_hd3
      - The model reads HD3 far below the transistors at ss_cold, where the
        distortion is made in the filter (section 7).
-   * - scnet_area, scnet_summing_wiring, macro_area, macro_extracted_rows,
-       wires_estimate_readers
+   * - scnet_area, scnet_summing_wiring, macro_area, macro_rejection,
+       macro_ci, wires_estimate_readers
      - The network's area and summing-node wiring and the macro's area are
-       over their budgets, the locked rows have not run on the macro in a
-       whole sign-off yet, and the design script still reads the estimated
-       wires.
+       over their budgets, rejection on the macro is 3.8 dB lower than with
+       the estimated wires, CI has not run on the macro, and the design
+       script still reads the estimated wires.

@@ -1375,14 +1375,15 @@ the middle. Because the OTA's outp sits beside its inp, each output wire
 crosses to the other half in the channel, over the summing-node wires of
 both halves alike. The turned OTAs are 205.1 um wide instead of 101.8 um,
 so the macro is 928.2 x 444.8 um, 0.413 mm2, against about 0.32 mm2 in the
-plan (``layout/sigzbp.py`` on the commit of this note).
+plan (``layout/sigzbp.py`` on commit 7eb7b34).
 
 In the macro's extraction every phase line couples 0.72 fF or less into
 a summing node, and the two halves of every phase agree within 0.3%
 (p1_b: 0.716 and 0.718 fF on s1p and s1n, of which the network alone gives
-0.381; ``signoff extract signoff/sigzbp_macro.toml sigzbp``). The extra
-0.33 fF comes from p1_b's met4 line along the OTA's axis, which crosses the
-input pair's gate tracks. ib1 couples 23.7 and 7.6 aF into s1p and s1n,
+0.381; ``signoff extract signoff/sigzbp_macro.toml sigzbp`` on commit
+7eb7b34). The extra 0.33 fF is most likely p1_b's met4 line along the OTA's
+axis, which crosses the input pair's gate tracks, but no run has separated
+it. ib1 couples 23.7 and 7.6 aF into s1p and s1n,
 which differ by more than 10% but by less than the 0.1 fF floor.
 
 45. Macro taps placed at the origin

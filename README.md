@@ -46,7 +46,7 @@ Outside CI, `make modes` gives each mode's HD3 and supply rejection (worst -59.7
 
 CI, `.ci/run` on a clean clone of commit bb0afa2 with `../shared` beside it and an empty HOME, took 29.2 minutes of wall time on the eight cores of this 2 GHz machine and 155.3 minutes of CPU (user plus system time of `time bash .ci/run`), against the aims of 30 minutes and 150 CPU-minutes, with every configuration green (the channel's SIGNOFF OPEN on its listed row, the four cells' SIGNOFF PASS). The same benches took 29.9 minutes and 159.1 CPU-minutes on commit b8125d5 and 26.4 minutes and 140.6 CPU-minutes on commit af40339, all three with identical figures, so the machine's speed moves the total by about 12%, and the carrier modes' runs leave no margin under the 150 CPU-minutes; this stands in `signoff/pending` (`ci_budget`). The transient options of the channel's configuration are held against a reltol 1e-4 reference by `make accuracy` at 500 kHz, and each bench's record ends where its fit no longer moves (design notes 31 to 33).
 
-The drawn cells are shown below (pictures made by `make layout` from the GDS): the reference (91.4 x 103.2 um), the clock generator (77.7 x 32.7 um), the OTA with its CMFB (101.8 x 205.1 um), the switched-capacitor network (438.0 x 397.6 um) and the macro that places them (928.2 x 444.8 um). The macro has a configuration of its own, `signoff/sigzbp_macro.toml`, with DRC, LVS, its LEF check and a 60-period ring-down on its extraction (fo 50.029, 49.847 and 50.047 kHz at tt, ss_cold and ff_hot, SIGNOFF PASS on commit 0e80ff8), and the channel's benches simulate its flat extraction in place of the estimated wires between the cells.
+The drawn cells are shown below (pictures made by `make layout` from the GDS): the reference (91.4 x 103.2 um), the clock generator (77.7 x 32.7 um), the OTA with its CMFB (101.8 x 205.1 um), the switched-capacitor network (438.0 x 397.6 um) and the macro that places them (928.2 x 444.8 um). The macro has a configuration of its own, `signoff/sigzbp_macro.toml`, with DRC, LVS, its LEF check and a 60-period ring-down on its extraction (fo 50.029, 49.847 and 50.047 kHz at tt, ss_cold and ff_hot, SIGNOFF PASS on commit 7eb7b34), and the channel's benches simulate its flat extraction in place of the estimated wires between the cells. On the extracted macro every locked row is met, with supply rejection 55.5 dB at worst (ff_hot, mismatch sample 4) against 59.3 dB with the estimated wires, and idd_hf stays open (fault-free baseline of `signoff run signoff/sigzbp.toml --only faults` on commit 0e80ff8).
 
 ![sigzbp_ref, drawn layout](doc/sigzbp_ref_layout.png)
 
