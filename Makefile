@@ -67,9 +67,12 @@ build/gds/sigzbp_scnet.gds: layout/sigzbp_scnet.py spice/sigzbp_caps.spice
 build/gds/sigzbp.gds: layout/sigzbp.py $(LEAVES)
 	$(PYTHON_EXE) layout/sigzbp.py
 
-# the macro's LEF, written by Magic from its GDS
+# the macro's LEF, written by Magic from its GDS; Magic exits 0 whatever
+# its script met, so the rule checks for the file it should have written
 $(LEF): build/gds/sigzbp.gds layout/sigzbp_lef.tcl
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sigzbp_lef.tcl </dev/null
+	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
 
 doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $*
