@@ -11,7 +11,7 @@ OUTSIDE    := signoff/outside/sigzbp_outside.toml
 CROSSINGS  := ss_cold_lowrc,ss_hot_lowv,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv,ff_cold_highv
 GDS        := build/gds/sigzbp_ota.gds build/gds/sigzbp_scnet.gds build/gds/sigzbp_ref.gds build/gds/sigzbp_clkgen.gds
 
-.PHONY: all deps layout channel caps extracted check test signoff ripple reset step settling alias modes crossings mismatch sweeps plots profile accuracy clean
+.PHONY: all deps layout channel caps extracted check test signoff ripple reset step settling alias modes crossings mismatch sweeps plots profile accuracy accuracy_hf clean
 
 # whole channel at one corner
 all: channel
@@ -175,6 +175,17 @@ accuracy: deps $(ACCURACY_VALUES) build/accuracy/ratio/reference/spec/values.csv
 	    chosen=$(CURDIR)/build/accuracy/ratio/chosen \
 	    --check chosen --out $(CURDIR)/build/accuracy/ratio_record.md || status=1; \
 	  exit $$status
+
+# The 100 kHz carrier's records at fs = 1 MHz, where the outputs are still
+# settling when they are sampled, against the same reference, outside CI
+ACCURACY_HF := build/accuracy/reference/hf/spec/values.csv build/accuracy/chosen/hf/spec/values.csv
+
+build/accuracy/%/hf/spec/values.csv: $(GDS)
+	$(ACCURACY) ringdown_100k tone_100k --corner tt,ss_cold --samples 0 -j $(ACCURACY_JOBS) $(options_$*) --out build/accuracy/$*/hf
+
+accuracy_hf: deps $(ACCURACY_HF)
+	cd python && $(PYTHON) -m sigzbp.accuracy $(CURDIR)/build/accuracy/reference/hf \
+	  chosen=$(CURDIR)/build/accuracy/chosen/hf --check chosen --out $(CURDIR)/build/accuracy/hf_record.md
 
 # datasheet plots into doc/, from finished runs, outside CI
 MODEL_RUN       ?= build/sweeps

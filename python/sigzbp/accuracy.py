@@ -35,6 +35,10 @@ TOLERANCES = {
     "rejection":         Tolerance(1.0, False, "dB"),
     "ratio":             Tolerance(0.01, False, "pp"),
     "ratio_pn":          Tolerance(0.01, False, "pp"),
+    "fo_100k":           Tolerance(0.05, True, "%"),
+    "q_100k":            Tolerance(0.5, True, "%"),
+    "gain_100k":         Tolerance(0.02, False, "dB"),
+    "idd_hf":            Tolerance(0.5, True, "%"),
 }
 
 
