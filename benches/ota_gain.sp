@@ -8,11 +8,15 @@
 * supply, reference and OTA in phase 1
 * ==============================================================================
 
+* hf_level=1 reads the gain at the 100 kHz carrier's raised bias.
+.param hf_level=0
+
 vsup vdd 0 {vdd}
 vpd  pd  0 0
 vhi  hi  0 {vdd}
+vhf  hf  0 {hf_level*vdd}
 
-xref vdd 0 pd 0 ib ibs vcm sigzbp_ref
+xref vdd 0 pd hf ib ibs vcm sigzbp_ref
 xibs ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xota vdd 0 pd ib gp gn op on vcm hi 0 0 hi sigzbp_ota

@@ -85,11 +85,14 @@ SLICE = [
     inverter("feedback#_b", "feedback#"),
 ]
 
-# sample strobe, clock gating with pd, and the gate of phase 2
+# clock stretch, sample strobe, clock gating with pd, and the gate of phase 2
 CENTRE = [
+    ([("clk", "vss", "stretch_b", 0.42, 0.15), ("stretch_b", "vss", "vss", 2.6, 8)],
+     [("clk", "vdd", "stretch_b", 0.42, 7)]),
+    inverter("stretch_b", "stretch"),
     inverter("drive1", "smp", wp=1.0),
-    ([("clk", "vss", "gate1", 0.42, 0.15), ("pd", "gate1", "vss", 0.42, 0.15)],
-     [("pd", "vdd", "gate1_mid", 1.26, 0.15), ("clk", "gate1_mid", "gate1", 1.26, 0.15)]),
+    ([("stretch", "vss", "gate1", 0.42, 0.15), ("pd", "gate1", "vss", 0.42, 0.15)],
+     [("pd", "vdd", "gate1_mid", 1.26, 0.15), ("stretch", "gate1_mid", "gate1", 1.26, 0.15)]),
     inverter("gate1", "gate2"),
 ]
 

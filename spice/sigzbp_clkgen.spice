@@ -4,12 +4,24 @@
 
 .subckt sigzbp_clkgen vdd vss pd clk p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b smp
 
+* -------------------------------------------------------------- clock stretch
+* The falling edge of clk reaches the loop late, about 60 ns at tt, 90 ns at
+* ss_cold and 45 ns at ff_hot, so phase 1 takes that much from phase 2. At
+* fs = 1 MHz OTA2 and the delay-free branch are still settling at the end of
+* phase 1, while phase 2 has time to spare. The slow edge is a pfet's, so the
+* slow corners get the longest stretch.
+xmn_stretch_b        stretch_b         clk               vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast fall, phase 1 starts on time
+xmp_stretch_b        stretch_b         clk               vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, sets the stretch
+xmc_stretch          vss               stretch_b         vss          vss sky130_fd_pr__nfet_01v8 w=2.6  l=8    ad=0.754  as=0.754  pd=5.78 ps=5.78 $ gate capacitor, 0.17 pF once inverted
+xmn_stretch          stretch           stretch_b         vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_stretch          stretch           stretch_b         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * --------------------------------------------------------------- clock gating
 * pd holds gate1 low and gate2 high, which parks the loop in phase 1
-xmn_gate1a           gate1             clk               vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_gate1a           gate1             stretch           vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_gate1b           gate1             pd                vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_gate1a           gate1_mid         pd                vdd          vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
-xmp_gate1b           gate1             clk               gate1_mid    vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xmp_gate1b           gate1             stretch           gate1_mid    vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
 xmn_gate2            gate2             gate1             vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_gate2            gate2             gate1             vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
