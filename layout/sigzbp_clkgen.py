@@ -87,8 +87,8 @@ SLICE = [
 
 # clock stretch, sample strobe, clock gating with pd, and the gate of phase 2
 CENTRE = [
-    ([("clk", "vss", "stretch_b", 0.42, 0.15), ("stretch_b", "vss", "vss", 2.6, 8)],
-     [("clk", "vdd", "stretch_b", 0.42, 7)]),
+    ([("clk", "vss", "stretch_b", 0.42, 0.15), ("pd", "stretch_b", "vss", 0.42, 0.15), ("stretch_b", "vss", "vss", 2.6, 8)],
+     [("pd", "vdd", "stretch_mid", 0.42, 0.15), ("clk", "stretch_mid", "stretch_b", 0.42, 7)]),
     inverter("stretch_b", "stretch"),
     inverter("drive1", "smp", wp=1.0),
     ([("stretch", "vss", "gate1", 0.42, 0.15), ("pd", "gate1", "vss", 0.42, 0.15)],

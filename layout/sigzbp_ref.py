@@ -37,7 +37,8 @@ PLATE_CLEAR = 1.2    # met3 of a MIM bottom plate to other met3 (capm.2b)
 # tracks past them.
 HEAD = 2.16
 RES_PITCH = 1.0
-RESISTORS = [("vss", "vss", 20.0, -1), ("nsrc", "vss", 12.5, -1), ("vcm", "dv", 15.0, 1), ("vss", "vss", 20.0, 1)]
+RESISTORS = [("vss", "vss", 20.0, -1), ("nsrc", "vss", 12.5, -1), ("vcm", "dv", 15.0, 1), ("vss", "vss", 20.0, 1),
+             ("gb", "gr1", 25.0, 1), ("gr1", "gr2", 30.0, 1), ("gr2", "gr3", 36.0, 1), ("gr3", "vss", 45.0, 1)]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -244,7 +245,8 @@ def mirror_rows():
     column c of one row and column n - 1 - c of the other, so every device has its centroid at the centre."""
     half = ["nv", "nc1", "nc2", "nh1", "pbias"]
     order = half + [{"pbias": "s4", "nh1": "nh2"}.get(net, net) for net in reversed(half)]
-    unit = lambda drain: segment("pbias", "vdd", drain, 2, HF_WIDTH if drain in ("nh1", "nh2") else 4, 2, True)
+    hf = ("nh1", "nh2")
+    unit = lambda drain: segment("pup" if drain in hf else "pbias", "vdd", drain, 2, HF_WIDTH if drain in hf else 4, 2, True)
     end = dummy("vdd", 4, 2, True)
     rows = []
     for nets in (order, order[::-1]):
@@ -261,12 +263,17 @@ def core():
              + segment("x", "pbias", "vss", 1, 1, 1) + segment("x", "vss", "vpc", 1, 1, 1))
     lower = kgroup + small
 
+    # hf top-up generator: gate capacitor, Vgs device and follower
+    lower += (segment("ga", "vss", "vss", 1, 4, 8) + segment("gb", "vss", "ga", 1, 4, 2)
+              + segment("ga", "gb", "pup", 1, 4, 1))
+
     # cascodes, vcm diode, bias diode and power-down pulls
     upper = (segment("vnc", "d1", "ngate", 1, 4, 1) + segment("vnc", "d2", "pbias", 1, 4, 1)
              + segment("dv", "dv", "vss", 1, 4, 2, True)
              + segment("vnc", "vnc", "vss", 1, 0.42, 8) + segment("pd", "vss", "pdb", 1, 0.42, 0.15)
              + segment("pd", "ngate", "vss", 1, 0.42, 0.15) + segment("pd", "vss", "x", 1, 0.42, 0.15)
-             + segment("pd", "vcm", "vss", 1, 0.42, 0.15) + segment("hf", "vss", "hf_b", 1, 0.42, 0.15))
+             + segment("pd", "vcm", "vss", 1, 0.42, 0.15) + segment("hf", "vss", "hf_b", 1, 0.42, 0.15)
+             + segment("hf_b", "vss", "ga", 1, 0.42, 0.15) + segment("pd", "ga", "vss", 1, 0.42, 0.15))
 
     # cascodes of the outputs, vcm and xmp4, and the first half of the start-up pull-up
     cascode = lambda source, drain, fingers: segment("vpc", source, drain, fingers, 4, 1, True)
@@ -283,7 +290,12 @@ def core():
             + segment("pbias", "vnc", "vdd", 1, 2, 2, True) + segment("vpc", "vdd", "vpc", 1, 0.42, 6, True)
             + pullup)
 
-    return [Row("n", lower), Row("n", upper)], mirror_rows() + [Row("p", cascodes), Row("p", bias)]
+    # hf top-up: the share of the reference, the diode that takes the rest, the generator's bias
+    topup = (segment("pbias", "vdd", "pup", 5, 2, 2, True) + segment("pup", "pup", "vdd", 2, 3.5, 2, True)
+             + segment("pbias", "vdd", "gs", 1, 4, 2, True) + switch("hf_b", "gs", "ga", 0.84)
+             + switch("hf", "vdd", "pup", 0.42))
+
+    return [Row("n", lower), Row("n", upper)], mirror_rows() + [Row("p", cascodes), Row("p", bias), Row("p", topup)]
 
 
 # ------------------------------------------------------------------ capacitors
@@ -336,7 +348,7 @@ leads = []           # (net, y, plate edge, layer) of every top plate, read as t
 # its devices are, or else on the side with fewer columns. The supplies get
 # one on each side.
 ORDER = ["vss", "vdd", "pbias", "vcm", "pd", "hf", "ngate", "vpc", "vnc", "x", "pdb", "hf_b", "nsrc", "dv",
-         "d1", "d2", "s4", "nv", "su2", "nh1", "nh2", ("nc1", "nc2"), ("ib1", "ib2")]
+         "d1", "d2", "s4", "nv", "su2", "nh1", "nh2", "pup", "ga", "gb", "gs", "gr1", "gr2", "gr3", ("nc1", "nc2"), ("ib1", "ib2")]
 
 
 def route(inner):

@@ -10,8 +10,11 @@
 * fs = 1 MHz OTA2 and the delay-free branch are still settling at the end of
 * phase 1, while phase 2 has time to spare. The slow edge is a pfet's, so the
 * slow corners get the longest stretch.
+* pd holds stretch_b low, so the stage stands still in power-down.
 xmn_stretch_b        stretch_b         clk               vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast fall, phase 1 starts on time
-xmp_stretch_b        stretch_b         clk               vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, sets the stretch
+xmn_stretch_pd       stretch_b         pd                vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_stretch_pd       stretch_mid       pd                vdd          vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_stretch_b        stretch_b         clk               stretch_mid  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, sets the stretch
 xmc_stretch          vss               stretch_b         vss          vss sky130_fd_pr__nfet_01v8 w=2.6  l=8    ad=0.754  as=0.754  pd=5.78 ps=5.78 $ gate capacitor, 0.17 pF once inverted
 xmn_stretch          stretch           stretch_b         vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_stretch          stretch           stretch_b         vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
