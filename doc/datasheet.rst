@@ -206,10 +206,11 @@ with the clock period. The modes are listed below.
      - high
      - 20.4 us
 
-At 1 MHz a phase lasts 0.48 us, in which the OTAs at the 50 kHz bias do not
-settle at ss_cold. hf high switches a further unit onto each reference
-output, which raises both OTAs' bias by 1.69 at ss_cold, 1.79 at tt and 1.88
-at ff_hot. At 5 kHz a phase lasts 10 us, and the common-mode loops settle in
+At 1 MHz a phase lasts about 0.5 us, in which the OTAs at the 50 kHz bias do
+not settle at the slow corners. The clock generator holds phase 1 longer than
+phase 2 by 45 to 90 ns, and hf high adds a top-up to each reference output
+that fades where the reference is already high: 4.44 uA at ss_cold, 2.31 uA
+at tt and 0.44 uA at ff_hot (design notes 39 and 40). At 5 kHz a phase lasts 10 us, and the common-mode loops settle in
 about 14 clock periods whatever the clock, so the output should be read from
 25 periods (0.5 ms) after pd falls.
 
@@ -407,37 +408,40 @@ The project adds the rows below, each with its own reason.
      - dB
    * - 100 kHz carrier: centre frequency
      - 97 to 103
-     - 99.95
-     - 98.06
-     - 100.06
+     - 99.83
+     - 98.74
+     - 100.02
      - kHz
    * - 100 kHz carrier: Q
      - 5 to 7
-     - 6.45
-     - 6.94
-     - 6.43
+     - 6.46
+     - 6.70
+     - 6.44
      -
    * - 100 kHz carrier: passband gain
      - 11.5 to 12.5
-     - 11.97
-     - 12.23
-     - 11.99
+     - 12.12
+     - 11.96
+     - 12.22
      - dB
    * - 100 kHz carrier: supply current, hf high
      - at most 350
-     - 343.0
-     - 227.7
-     - 530.3 (missed)
+     - 255.7
+     - 222.2
+     - 329.6
      - uA
 
 The OTA's own row also holds at its fourth locked corner, ff_hot_lowv (ff,
 85 C, 1.62 V), at 71.0 dB. The drawn cells' rows are judged by
 ``signoff run`` on their own configurations (sections 5.9 and 5.10), each of
 which also requires zero DRC errors in KLayout and Magic and an LVS match in
-netgen, and all four end SIGNOFF PASS. The channel's configuration ends
-SIGNOFF OPEN, because the supply current with hf high misses 350 uA at
-ff_hot, which stands in the open items. The mode rows run on the same
-extracted channel as the specification's rows.
+netgen, and all four end SIGNOFF PASS. In that CI the channel's
+configuration ended SIGNOFF OPEN, because the supply current with hf high
+missed 350 uA at ff_hot. The four 100 kHz rows above come instead from ``signoff sim`` of
+commit 55f1917 on the same extracted leaves, after the clock stretch and
+the fading hf top-up of design notes 39 and 40, and meet every limit. A whole
+``signoff run`` of that commit has not been made. The mode rows run on the
+same extracted channel as the specification's rows.
 
 The model's gain row catches a bias slip that costs the OTA its gain
 while the channel's rows still hold (section 8).
@@ -448,9 +452,11 @@ while the channel's rows still hold (section 8).
 The supply current of the whole channel is given below. The current bench
 runs the clocks, then raises pd, and the tone benches read the current over
 their last 40 periods with the carrier at the input (clean-clone CI of commit
-af40339). With hf high and the clock at 1 MHz the OTAs' bias rises by 1.69 to
-1.88, and the current misses the project's 350 uA at ff_hot, where the
-reference's current is highest (section 10).
+af40339). The 100 kHz column comes from ``signoff sim`` of commit 55f1917,
+where hf high adds a top-up that fades where the reference is already high,
+so every corner and crossing stays under 330 uA (design note 40). At tt the
+50 kHz current of that commit is 208.65 uA and its power-down current
+5.7 nA.
 
 .. list-table::
    :header-rows: 1
@@ -461,15 +467,15 @@ reference's current is highest (section 10).
      - Power-down
    * - tt
      - 208.3 uA
-     - 343.0 uA
+     - 255.7 uA
      - 5.9 nA
    * - ss_cold
      - 145.0 uA
-     - 227.7 uA
+     - 222.2 uA
      - 0.40 nA (commit 155e331)
    * - ff_hot
      - 310.8 uA
-     - 530.3 uA
+     - 329.6 uA
      - 964 nA (commit 155e331)
 
 Power-down current is leakage. At ff_hot it is close to 1 uA, almost all of
@@ -769,11 +775,13 @@ unit device form one row with the unit at the centre, and the output, vcm,
 hf and core pfets are half units in two rows, the second the first reversed,
 so every mirror's centroid lies on the array's centre. The two poly
 resistors lie side by side between dummies tied to vss, and the MIM
-capacitors sit over the rows. Its own configuration runs the start-up bench
-on the extracted reference alone (a 1 ms supply ramp from 0 V, a pd pulse,
-then hf raised). The table below gives its figures from
-``signoff sim signoff/sigzbp_ref.toml startup`` on commit 4ea06b6, extracted
-layout.
+capacitors sit over the rows. The hf top-up's generator, a Vgs held across
+four poly segments above the dummies by a follower, less a share of the
+reference, has a row of its own, and the cell is 93.0 x 127.3 um. Its own
+configuration runs the start-up bench on the extracted reference alone (a
+1 ms supply ramp from 0 V, a pd pulse, then hf raised). The table below
+gives its figures from ``signoff sim signoff/sigzbp_ref.toml startup``,
+extracted layout, on commit 4ea06b6 and, with hf high, on commit 55f1917.
 
 .. list-table::
    :header-rows: 1
@@ -790,14 +798,14 @@ layout.
      - 14.74
    * - Output current with hf high (uA)
      - none
-     - 18.39
-     - 12.62
-     - 27.71
-   * - Raise with hf high
+     - 12.57
+     - 11.90
+     - 15.16
+   * - Top-up with hf high (uA)
      - none
-     - 1.79
-     - 1.69
-     - 1.88
+     - 2.31
+     - 4.44
+     - 0.44
    * - vcm (V)
      - none
      - 0.813
@@ -807,12 +815,15 @@ layout.
 The clock generator is drawn by ``layout/sigzbp_clkgen.py``. Phase 1 is the
 mirror image of phase 2 about the clock gating, the p and p_b drivers of each
 phase are mirror images about their supply stripe, and the delay MIMs of each
-half share one vss plate. Its own configuration drives it at 500 kHz and
-1 MHz, each phase line loaded by the gates of the extracted network's and
-OTAs' switches on it (112 to 203 fF, ``benches/clkgen_loads.inc``) and 60 fF
-of wire. The table below gives its figures from ``signoff sim
-signoff/sigzbp_clkgen.toml clkgen`` on commit af40339, extracted layout,
-worst of both clocks.
+half share one vss plate. Ahead of the gating, a slow pfet into a gate
+capacitor delays the falling edge of clk, so phase 1 is longer than phase 2
+by about 60 ns at tt, 90 ns at ss_cold and 45 ns at ff_hot (design note
+39), and the cell is 89.9 x 35.6 um. Its own configuration drives it at
+500 kHz and 1 MHz, each phase line loaded by the gates of the extracted
+network's and OTAs' switches on it (112 to 203 fF,
+``benches/clkgen_loads.inc``) and 60 fF of wire. The table below gives its
+figures from ``signoff run signoff/sigzbp_clkgen.toml`` on commit 55f1917,
+extracted layout, worst of both clocks.
 
 .. list-table::
    :header-rows: 1
@@ -824,33 +835,33 @@ worst of both clocks.
      - ff_hot
    * - Smallest non-overlap gap (ns)
      - 5 to 25
-     - 8.26
-     - 12.79
-     - 6.50
+     - 8.48
+     - 13.12
+     - 6.71
    * - Delay of the delayed phases (ns)
      - at most 25
-     - 4.59
-     - 8.62
-     - 3.09
+     - 4.56
+     - 8.61
+     - 3.08
    * - Skew of a phase and its complement (ns)
      - none
-     - 0.26
-     - 0.35
-     - 0.15
+     - 0.28
+     - 0.40
+     - 0.16
    * - smp lead on phase 2 (ns)
      - none
-     - 12.3
-     - 18.6
-     - 9.7
+     - 12.4
+     - 18.9
+     - 9.9
    * - Supply current at 500 kHz / 1 MHz (uA)
      - none
-     - 2.5 / 4.9
-     - 2.2 / 4.4
-     - 3.8 / 6.7
+     - 2.9 / 5.8
+     - 2.4 / 4.8
+     - 4.9 / 8.9
 
-At ff, -20 C and 1.98 V, where its gap-setting nfets are fastest, the gap is
-5.24 ns and the delay 2.88 ns (``make crossings`` corner ff_cold_highv,
-clock generator alone). The delay misses the plan's 3 ns at tt and ss_cold,
+At ff, -20 C and 1.98 V, where its gap-setting nfets are fastest, the gap was
+5.24 ns and the delay 2.88 ns before the stretch (``make crossings`` corner
+ff_cold_highv, clock generator alone), which has not been rerun since. The delay misses the plan's 3 ns at tt and ss_cold,
 which stands in the open items.
 
 .. image:: sigzbp_ref_layout.png
@@ -905,8 +916,11 @@ below gives them, worst of the samples.
 
 Noise is the same in every mode, because kT/C and the folding of white
 noise do not depend on fs. The OTAs' settling at fs = 1 MHz is the limit
-of the 100 kHz mode at ss_cold (design note 37): its Q is 6.94 against 7,
-and its HD3 and rejection are the lowest of the three modes. The
+of the 100 kHz mode at the slow corners. The table's 100 kHz records predate
+the clock stretch and the fading hf top-up of design notes 39 and 40 and have
+not been rerun. With them the tone runs at 80 periods read HD3 between -57.2
+and -78.9 dBc over the corners and crossings, lowest at ff, 85 C, 1.62 V and
+low RC, and the fitted ring's Q 6.83 at ss_cold against 7.24 before. The
 real-number model runs at 500 kHz only.
 
 6. Typical characteristics

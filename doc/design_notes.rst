@@ -7,9 +7,9 @@ cause and its fix. Figures name the run that made them. Notes 1 to 11 come
 from the first circuit, notes 12 to 21 from closing the corners and drawing
 the OTA, notes 22 to 25 from the real-number model, notes 26 to 30 from
 drawing the switched-capacitor network, notes 31 to 33 from cutting the
-cost of the simulations, and notes 34 to 38 from drawing the reference and
+cost of the simulations, notes 34 to 38 from drawing the reference and
 the clock generator, the OTA's gain at the hot low supply and the carrier
-modes.
+modes, and notes 39 to 41 from the 100 kHz mode's current.
 
 1. Damping lost with the usual phase assignment
 ===============================================
@@ -1361,3 +1361,235 @@ offset is 0.07 uV. On two fixed-seed mismatch samples it is 0.59 and
 tones and its supply rejection on two mismatch samples, which the datasheet
 lists. At 100 kHz and ss_cold HD3 is -59.7 dBc and rejection 59.2 dB at
 worst, the lowest of any mode, because the OTAs are still settling there.
+
+39. The tone's ring at fs = 1 MHz, and a longer phase 1
+=======================================================
+
+With the raise of note 37 the ring-down at ss_cold reads Q 6.94, but the
+tone's fitted ring reads 7.24, past the specification's 7 (tone_100k at
+ss_cold, commit 9b1ef8f, whose circuit is that of note 37). The tone's start
+is a large signal, so the OTAs slew there, and the ring that the fit sees is
+less damped than the small ring-down. The need was measured with scratch
+copies of the two 1 MHz decks that add an ideal current to ib1 and ib2 with
+hf low, on the same commit. The table below gives it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference current (uA)
+     - Added (uA)
+     - Ring-down Q
+     - Tone's ring Q
+   * - tt
+     - 10.25
+     - 0
+     - 6.59
+     - 6.70
+   * - ff_hot
+     - 14.74
+     - 0
+     - 6.45
+     - 6.43
+   * - ss_cold_lowrc
+     - 11.48
+     - 0
+     - 6.80
+     - 6.88
+   * - ff_hot_lowv_highrc
+     - 9.70
+     - 0 / 6
+     - not run / 6.53
+     - 7.08 / not run
+   * - ss_hot_lowv
+     - 10.41
+     - 0 / 4 / 6
+     - 7.22 / 6.83 / 6.73
+     - 7.62 / not run / 6.77
+   * - ss_cold
+     - 7.46
+     - 6 / 7.5 / 9 / 10
+     - 6.88 / 6.79 / 6.73 / not run
+     - not run / not run / not run / 6.82
+
+The fast, hot corners and tt need no raise at all, and ss_cold needs about
+17 uA in all for the tone's ring, which is 2.3 times its reference. A floor
+of Vgs or PTAT voltage over a poly resistor, or any share of such a floor
+less a share of the reference, left a window of 1 to 4% between ss_cold and
+ff_hot at that need (worked from the reference currents, resistor values and
+needs above, not run), so the need had to come down first.
+
+In phase 1 OTA2 integrates the k5 charge and the delay-free branch samples
+its output, while in phase 2 the outputs settle within 0.09% (``make
+settling`` at ss_cold, held period 33). A bench clock of 56% duty, with the
+raise of note 37, brings the tone's ring at ss_cold from 7.24 to 6.92 and
+62% to 6.75, at a gain of 12.04 and 11.82 dB against 12.23 dB, because V1
+then has less time in phase 2. The clock generator now delays the falling
+edge of clk before its gating. The slow edge is the rise of a 0.42/7 pfet
+into a 2.6/8 gate capacitor, so the slow corners get the longest stretch
+(about 60 ns at tt, 90 ns at ss_cold and 45 ns at ff_hot, scratch runs of
+the stage's schematic at pfet lengths of 6 and 9 um). A first cut with a
+0.42/15 nfet and two more inverters grew the cell to 110.7 x 36.3 um. The
+drawn stage leaves it at 89.9 x 35.6 um against 77.7 x 32.7 um. It also
+toggled in power-down while the clock ran, which raised the power-down
+current at tt from 5.7 to 349 nA, so pd now holds it still (``signoff sim
+signoff/sigzbp.toml current``, 5.7 nA on commit 55f1917). The gap reads 6.71
+to 13.17 ns and the delay 3.08 to 8.61 ns (``signoff run
+signoff/sigzbp_clkgen.toml`` on commit 55f1917).
+
+With the stretch and the raise of note 37, ss_cold reads ring-down Q 6.66
+and the tone's ring 6.77 at 11.97 dB (commit facd8ec). With hf low and an
+ideal 3 uA added, ss_cold's ring reads 7.02. With hf low alone,
+ss_hot_lowv reads 6.93 and ff_hot_lowv_highrc 6.72, so after the stretch
+only the slow, cold corners need much more than the reference.
+
+40. hf top-up that fades where the reference is high
+====================================================
+
+The raise of note 37 multiplied the reference, which is highest where the
+OTAs need it least, and took 530 uA at ff_hot. The hf units (30/2 on each
+output, switched in by xsh1 and xsh2 as before) now mirror pup, and pup
+carries m (F - k Iref) or nothing. F is the Vgs of a 4/2 nfet in weak
+inversion held across a poly resistor by a follower, so it falls with
+temperature and, being inversely proportional to a single resistor, less
+than the beta multiplier's current does where the resistors are high. A
+pbias mirror of k Iref is subtracted from it at pup, and the diode at pup
+takes the rest, which is never less than nothing. The generator is switched
+off with hf low and in power-down. The top-up a side came out as follows
+(startup bench of ``signoff/sigzbp_ref.toml`` at every corner, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - R (kOhm), k, m
+     - ss_cold
+     - ss_hot_lowv
+     - ff_hot
+     - Result
+   * - 1
+     - 80, 0.625, 1.5
+     - 3.41 uA
+     - 0.83 uA
+     - 0.68 uA
+     - ss_cold's ring 6.95, ff_hot 337.9 uA
+   * - 2
+     - 163, 0.31, 4.3
+     - 3.88 uA
+     - 0.28 uA
+     - 0.32 uA
+     - not run in the channel
+   * - 3
+     - 156, 0.31, 4.3
+     - 4.44 uA
+     - 0.63 uA
+     - 0.44 uA
+     - kept, table below
+
+The schematic of attempt 1 gave 5.07 uA at ss_cold against 3.41 uA drawn,
+because the drawn fingers of the diode, the share and the hf units are of
+different widths and carry different currents per width. Attempt 2 halved
+the generator's own current at ff_hot. The hot corners then sit at the knee
+of the difference, where ss_hot_lowv and ff_hot get about the same top-up,
+so a shorter resistor moved them up together. The resistor is four
+res_high_po segments of 25, 30, 36 and 45 um. Two stacked segments of equal
+length first shorted gb to vss, because the met1 that takes a lower head up
+to its track crossed the head above. Each segment is now at least 5 um
+longer than the one below, and the first 5 um longer than the dummy. The
+reference is drawn at 93.0 x 127.3 um against 91.4 x 103.2 um.
+
+The 100 kHz records of commit 55f1917 are given below, extracted leaves,
+``signoff sim signoff/outside/sigzbp_outside.toml ringdown_100k tone_100k
+--samples 0`` (the supply current is the tone's, hf high).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Top-up (uA)
+     - Current (uA)
+     - Ring-down Q
+     - Tone's ring Q
+     - fo (kHz)
+     - Gain (dB)
+   * - tt
+     - 2.31
+     - 255.7
+     - 6.46
+     - 6.46
+     - 99.83
+     - 12.12
+   * - ss_cold
+     - 4.44
+     - 222.2
+     - 6.70
+     - 6.83
+     - 98.74
+     - 11.96
+   * - ff_hot
+     - 0.44
+     - 329.6
+     - 6.44
+     - 6.41
+     - 100.02
+     - 12.22
+   * - ss_hot_lowv
+     - 0.63
+     - 232.2
+     - 6.74
+     - 6.74
+     - 98.30
+     - 11.85
+   * - ff_hot_lowv_lowrc
+     - 0.40
+     - 319.2
+     - 6.44
+     - 6.42
+     - 99.99
+     - 12.05
+   * - ff_hot_lowv_highrc
+     - 0.45
+     - 224.1
+     - 6.63
+     - 6.68
+     - 98.84
+     - 11.90
+   * - ss_cold_lowrc
+     - 5.13
+     - 304.6
+     - 6.49
+     - 6.47
+     - 99.85
+     - 11.93
+   * - ss_cold_highv
+     - 4.71
+     - 233.8
+     - 6.50
+     - 6.54
+     - 99.60
+     - 12.14
+   * - ff_cold_highv
+     - 4.10
+     - 289.8
+     - 6.43
+     - 6.42
+     - 100.04
+     - 11.90
+
+Every corner is under 330 uA, but ff_hot by 0.4 uA only. About 7 uA of
+ff_hot's 15 uA over its hf-low current (314.2 uA, scratch tone at hf low on
+commit 9b1ef8f) is the generator's own. ss_hot_lowv's ring read 6.86 on
+the tree before the stretch stage was gated with pd, which moved the
+stretch by a few nanoseconds, so the tone's ring Q has about 0.1 of
+scatter near its 6.86 limit at that corner. At ff_hot_lowv_lowrc the
+tone's HD3 is -57.2 dBc with a 2.1 mV fit residual, the lowest of the 100 kHz
+runs. The OTA's gain at +-0.2 V of output with hf high reads 76.6, 76.0,
+77.1 and 69.9 dB at tt, ss_cold, ff_hot and ff_hot_lowv (``signoff run
+signoff/sigzbp_ota.toml``, commit 981f585, whose row now runs at hf low and
+high) and 72.9 dB at ss, 85 C and 1.62 V (``signoff sim
+signoff/sigzbp_ota.toml ota_gain --corner ss_cold --at temp=85 --at
+vdd=1.62 --at hf_level=1``), against 65.2, 56.2 and 65.4 dB at ff_hot,
+ff_hot_lowv and ss, 85 C, 1.62 V before. With hf low the 50 kHz carrier at
+tt reads 50.02 kHz, Q 6.427, 12.26 dB, HD3 -72.9 dBc and 208.65 uA, and the
+5 kHz carrier 5.002 kHz, Q 6.425 and 12.28 dB (commit 981f585).
+

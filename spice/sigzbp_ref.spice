@@ -43,12 +43,11 @@ xmc2  ib2   vpc   nc2   vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=1  ad=4.64   as
 
 * ------------------------------------------------------------------ hf top-up
 * With hf high each output gets a further 30/2 unit, driven from pup rather
-* than pbias, so the raise is m (F - I) with F = Vgs/R from its own
-* generator and I a mirror of the reference. The beta multiplier gives most
-* current where the resistors are low and the silicon hot and fast, where
-* the OTAs need no raise, so the top-up fades there (0.9 uA a side at
-* ff_hot) and reaches 5 uA a side at ss_cold. The generator runs only with
-* hf high, and its 9 uA count in the supply current.
+* than pbias, so the raise is m (F - k Iref) with F = Vgs/R from its own
+* generator. The beta multiplier gives most current where the resistors are
+* low and the silicon hot and fast, where the OTAs need no raise, so the
+* top-up fades there (0.4 uA a side at ff_hot) and reaches 4.4 uA a side at
+* ss_cold. The generator runs only with hf high and takes about 7 uA.
 xmo1h nh1   pup   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=30   l=2  ad=8.7    as=8.7    pd=60.58  ps=60.58
 xsh1  ib1   hf_b  nh1   vdd sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmo2h nh2   pup   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=30   l=2  ad=8.7    as=8.7    pd=60.58  ps=60.58
@@ -56,7 +55,7 @@ xsh2  ib2   hf_b  nh2   vdd sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   
 xhip  hf_b  hf    vdd   vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhin  hf_b  hf    vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* F: the follower xmg2 holds the Vgs of xmg1 across xrg1 and xrg2
+* F: the follower xmg2 holds the Vgs of xmg1 across xrg1 to xrg4
 xmgi  gs    pbias vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 1.3 uA at tt
 xmgs  ga    hf_b  gs    vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmg1  ga    gb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=2  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ weak inversion, Vgs 0.58 to 0.64 V
@@ -64,12 +63,12 @@ xmg2  pup   ga    gb    vss sky130_fd_pr__nfet_01v8     w=4    l=1  ad=1.16   as
 xmgc  vss   ga    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=8  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 0.27 pF, dominant pole of the loop
 xmgo  ga    hf_b  vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off with hf low
 xmgd  ga    pd    vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ and in power-down
-xrg1  gb    gr1   vss   sky130_fd_pr__res_high_po_0p35  l=25                                               $ 150 kohm in all
+xrg1  gb    gr1   vss   sky130_fd_pr__res_high_po_0p35  l=25                                               $ 156 kohm in all
 xrg2  gr1   gr2   vss   sky130_fd_pr__res_high_po_0p35  l=30
 xrg3  gr2   gr3   vss   sky130_fd_pr__res_high_po_0p35  l=36
 xrg4  gr3   vss   vss   sky130_fd_pr__res_high_po_0p35  l=45
 
-* I and the difference: xmgk supplies part of F into pup and the diode xmgu
+* share of the reference: xmgk supplies k Iref of F into pup and the diode xmgu
 * the rest, which is never less than nothing
 xmgk  pup   pbias vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10   l=2  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 0.31 of the reference
 xmgu  pup   pup   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=7    l=2  ad=2.03   as=2.03   pd=14.58  ps=14.58  $ m = 30/7

@@ -51,6 +51,17 @@ def test_rows_without_a_tolerance_are_left_out(tmp_path):
     assert found[("rejection", "tt sample 1")] == 63.0
 
 
+def test_the_100k_rows_take_their_own_tolerances(tmp_path):
+    reference = accuracy.read_values(values(tmp_path, "reference", "fo_100k,ss_cold,98.0,kHz,configured\n"
+                                                                   "q_100k,ss_cold,6.80,,configured\n"
+                                                                   "idd_hf,ss_cold,222.0,uA,configured\n"))
+    candidate = {("fo_100k", "ss_cold"): 98.1, ("q_100k", "ss_cold"): 6.82, ("idd_hf", "ss_cold"): 222.4}
+    found = {entry.row: entry for entry in accuracy.compare(reference, candidate)}
+    assert found["fo_100k"].difference == pytest.approx(0.10204, abs=1e-4)
+    assert not found["fo_100k"].within
+    assert found["q_100k"].within and found["idd_hf"].within
+
+
 def test_a_parameter_set_by_at_leaves_the_corner(tmp_path):
     found = accuracy.read_values(values(tmp_path, "reference", "fo,tt tmax=20n,50.0,kHz,schematic\n"
                                                                "rejection,ss_cold tmax=20n sample 2,62.0,dB,schematic\n"))

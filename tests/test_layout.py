@@ -87,6 +87,7 @@ def centroids(rows, gate):
 def test_mirror_units_share_one_centroid(reference):
     _, _, prows = reference
     found = centroids(prows[:2], "pbias")
+    found.update(centroids(prows[:2], "pup"))
     assert set(found) == {"pbias", "s4", "nc1", "nc2", "nh1", "nh2", "nv"}
     for drain, x in found.items():
         assert abs(x) < 1e-6, drain
@@ -105,7 +106,7 @@ def test_unit_sits_at_the_centre_of_the_k_group(reference):
 def test_hf_units_match_the_netlist(reference):
     script, _, prows = reference
     drawn = sum(w for row in prows[:2] for _, (gate, left, right, w, *_) in row.placed
-                if gate == "pbias" and "nh1" in (left, right))
+                if gate == "pup" and "nh1" in (left, right))
     devices = [line.split() for line in NETLIST.read_text().splitlines()]
     netlist = sum(float(re.search(r"\bw=([\d.]+)", " ".join(words)).group(1)) for words in devices
                   if len(words) > 4 and words[1] == "nh1" and words[5].endswith("pfet_01v8_lvt"))

@@ -42,7 +42,7 @@ The project adds rows of its own. In the same run the carrier modes read fo 5.00
 
 The stretch rows are printed and gate nothing. Supply rejection reaches 59.3 dB against the stretch aim of 55 dB, and noise 75.0 uVrms against 50 uVrms. The standard-threshold PMOS sources that hold the OTA's gain at the hot low supply cost HD3, rejection and noise against the first drawn OTA (-90.3 dBc, 64.1 dB and 69.2 uVrms at ff_hot in the CI of commit eb685bf), all still inside the specification (design note 34). The supply current in power-down is 5.9 nA at tt. Noise is an estimate from the OTAs' .noise and the folded kT/C of each switched capacitor, as the specification asks, and not a transient measurement.
 
-Outside CI, `make modes` gives each mode's HD3 and supply rejection (worst -59.7 dBc and 59.2 dB, both at 100 kHz and ss_cold) and the 5 kHz mode's output offset at ff_hot (0.95 mV on two mismatch samples against 10 mV). The open items in `signoff/pending` are the supply current and the OTA's gain with hf high at fast, hot corners, the accuracy of the 1 MHz records, the clock generator's delay against the plan's 3 ns, the model's modes, the network's wiring and area, the macro, and the CPU time of a clock period (1.72 s against 1.0 s).
+Outside CI, `make modes` gives each mode's HD3 and supply rejection (worst -59.7 dBc and 59.2 dB, both at 100 kHz and ss_cold) and the 5 kHz mode's output offset at ff_hot (0.95 mV on two mismatch samples against 10 mV). With hf high the channel now takes 222 to 330 uA over the corners and crossings (design note 40). The open items in `signoff/pending` are the demodulator's share of the 350 uA with hf high, the clock generator's delay against the plan's 3 ns, the model's modes, the network's wiring and area, the macro, and the CPU time of a clock period (1.72 s against 1.0 s).
 
 CI, `.ci/run` on a clean clone of commit bb0afa2 with `../shared` beside it and an empty HOME, took 29.2 minutes of wall time on the eight cores of this 2 GHz machine and 155.3 minutes of CPU (user plus system time of `time bash .ci/run`), against the aims of 30 minutes and 150 CPU-minutes, with every configuration green (the channel's SIGNOFF OPEN on its listed row, the four cells' SIGNOFF PASS). The same benches took 29.9 minutes and 159.1 CPU-minutes on commit b8125d5 and 26.4 minutes and 140.6 CPU-minutes on commit af40339, all three with identical figures, so the machine's speed moves the total by about 12%, and the carrier modes' runs leave no margin under the 150 CPU-minutes; this stands in `signoff/pending` (`ci_budget`). The transient options of the channel's configuration are held against a reltol 1e-4 reference by `make accuracy` at 500 kHz, and each bench's record ends where its fit no longer moves (design notes 31 to 33).
 
@@ -82,7 +82,7 @@ make test
 
 The project needs `signoff`, the sign-off command installed on the design machine, with ngspice and the sky130A kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make caps` reruns the design script and rewrites `spice/sigzbp_caps.spice`, from which the network's layout takes its unit counts. `make extracted` extracts the drawn network and rewrites the wiring table `python/sigzbp/scnet_extracted.txt` that the design script reads.
 
-Runs that CI does not make are make targets, each writing under build/: `make sweeps` (the model's frequency response, HD3 against amplitude, long spectrum, two-tone and alias records at tt and ss_cold), `make mismatch` (16 supply samples at ss_cold, 8 ringdown and tone samples at tt), `make crossings` (each block's shortest bench at the crossings of the ranges), `make step` (OTA charge-step overshoot), `make settling` (the OTAs' and branches' settling error at the end of each phase at fs = 1 MHz, at ss_cold and ff_hot), `make modes` (HD3 on 150-period tones, supply rejection on two mismatch samples and the 5 kHz mode's output offset, in the 5 kHz and 100 kHz modes), `make reset` (start from a V1 state of +-0.4 V) and `make ripple` (10 against 20 mV of supply tone). `make accuracy` runs the ring-down, tone, channel and supply benches at tt and ss_cold, and the network's ratio bench, at the accuracy reference (reltol 1e-4 with gear and the default trtol and chgtol), at the options of the first sign-off and at the configurations' own, and fails when a row of the chosen options lies outside its tolerance (`make -j 6 accuracy` runs the channel's runs side by side). `make profile`, after `make signoff`, runs every deck of that sign-off at one corner again with ngspice's counters and writes the CPU, timepoints and Newton iterations of each to build/profile.md. `make plots` draws the datasheet's plots from finished runs and installs matplotlib if it is missing. The model needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs. The results are recorded in the datasheet and in doc/design_notes.rst.
+Runs that CI does not make are make targets, each writing under build/: `make sweeps` (the model's frequency response, HD3 against amplitude, long spectrum, two-tone and alias records at tt and ss_cold), `make mismatch` (16 supply samples at ss_cold, 8 ringdown and tone samples at tt), `make crossings` (each block's shortest bench at the crossings of the ranges), `make step` (OTA charge-step overshoot), `make settling` (the OTAs' and branches' settling error at the end of each phase at fs = 1 MHz, at ss_cold and ff_hot), `make modes` (HD3 on 150-period tones, supply rejection on two mismatch samples and the 5 kHz mode's output offset, in the 5 kHz and 100 kHz modes), `make reset` (start from a V1 state of +-0.4 V) and `make ripple` (10 against 20 mV of supply tone). `make accuracy` runs the ring-down, tone, channel and supply benches at tt and ss_cold, and the network's ratio bench, at the accuracy reference (reltol 1e-4 with gear and the default trtol and chgtol), at the options of the first sign-off and at the configurations' own, and fails when a row of the chosen options lies outside its tolerance (`make -j 6 accuracy` runs the channel's runs side by side), and `make accuracy_hf` does the same for the 100 kHz ring-down and tone at fs = 1 MHz. `make profile`, after `make signoff`, runs every deck of that sign-off at one corner again with ngspice's counters and writes the CPU, timepoints and Newton iterations of each to build/profile.md. `make plots` draws the datasheet's plots from finished runs and installs matplotlib if it is missing. The model needs Icarus Verilog (`iverilog`, `vvp`), which `.ci/run` installs. The results are recorded in the datasheet and in doc/design_notes.rst.
 
 ## 4 Files
 
