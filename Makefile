@@ -14,7 +14,7 @@ GDS        := $(LEAVES) build/gds/sigzbp.gds
 LEF        := build/lef/sigzbp.lef
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps layout channel caps extracted check test signoff ripple reset step settling alias modes crossings crossings_table mismatch sweeps plots profile accuracy clean
+.PHONY: all deps layout channel caps extracted check test signoff ripple reset step settling alias modes crossings crossings_table mismatch sweeps plots profile accuracy accuracy_hf clean
 
 # whole channel at one corner
 all: channel
@@ -211,6 +211,17 @@ accuracy: deps $(ACCURACY_VALUES) build/accuracy/ratio/reference/spec/values.csv
 	    chosen=$(CURDIR)/build/accuracy/ratio/chosen \
 	    --check chosen --out $(CURDIR)/build/accuracy/ratio_record.md || status=1; \
 	  exit $$status
+
+# The 100 kHz carrier's records at fs = 1 MHz, where the outputs are still
+# settling when they are sampled, against the same reference, outside CI
+ACCURACY_HF := build/accuracy/reference/hf/spec/values.csv build/accuracy/chosen/hf/spec/values.csv
+
+build/accuracy/%/hf/spec/values.csv: $(GDS)
+	$(ACCURACY) ringdown_100k tone_100k --corner tt,ss_cold --samples 0 -j $(ACCURACY_JOBS) $(options_$*) --out build/accuracy/$*/hf
+
+accuracy_hf: deps $(ACCURACY_HF)
+	cd python && $(PYTHON) -m sigzbp.accuracy $(CURDIR)/build/accuracy/reference/hf \
+	  chosen=$(CURDIR)/build/accuracy/chosen/hf --check chosen --out $(CURDIR)/build/accuracy/hf_record.md
 
 # datasheet plots into doc/, from finished runs, outside CI
 MODEL_RUN       ?= build/sweeps
