@@ -14,7 +14,7 @@ GDS        := $(LEAVES) build/gds/sigzbp.gds
 LEF        := build/lef/sigzbp.lef
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps layout channel caps extracted check test signoff ripple reset step settling alias modes crossings crossings_table mismatch sweeps plots profile accuracy accuracy_hf clean
+.PHONY: all deps layout channel caps extracted macro_extracted check test signoff ripple reset step settling alias modes crossings crossings_table mismatch sweeps plots profile accuracy accuracy_hf clean
 
 # whole channel at one corner
 all: channel
@@ -41,6 +41,21 @@ extracted: deps build/gds/sigzbp_scnet.gds
 build/scnet_extracted.txt: build/gds/sigzbp_scnet.gds python/sigzbp/extracted.py spice/sigzbp_scnet.spice
 	signoff extract signoff/sigzbp_scnet.toml sigzbp_scnet
 	cd python && $(PYTHON) -m sigzbp.extracted --out $(CURDIR)/$@
+
+# wiring table of the drawn macro, from Magic's extraction of it and of its
+# leaves; make macro_extracted rewrites the committed one, and the macro's
+# sign-off compares it with the one built here
+MACRO_WIRING := cd python && $(PYTHON) -m sigzbp.macro_wiring
+
+macro_extracted: deps build/gds/sigzbp.gds
+	for cell in ota scnet ref clkgen; do signoff extract signoff/sigzbp_$$cell.toml sigzbp_$$cell || exit 1; done
+	signoff extract signoff/sigzbp_macro.toml sigzbp
+	$(MACRO_WIRING)
+
+build/macro_extracted.txt: build/gds/sigzbp.gds python/sigzbp/macro_wiring.py spice/sigzbp.spice
+	for cell in ota scnet ref clkgen; do signoff extract signoff/sigzbp_$$cell.toml sigzbp_$$cell || exit 1; done
+	signoff extract signoff/sigzbp_macro.toml sigzbp
+	$(MACRO_WIRING) --out $(CURDIR)/$@
 
 # measurement and design tests
 check: deps
@@ -87,7 +102,7 @@ test: check signoff
 CORES        := $(shell nproc)
 SIGNOFF_JOBS ?= $(shell if [ $(CORES) -gt 4 ]; then echo $$(( $(CORES) * 3 / 4 )); else echo $(CORES); fi)
 
-signoff: deps $(GDS) $(LEF) build/scnet_extracted.txt
+signoff: deps $(GDS) $(LEF) build/scnet_extracted.txt build/macro_extracted.txt
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \

@@ -10,7 +10,7 @@ drawing the switched-capacitor network, notes 31 to 33 from cutting the
 cost of the simulations, notes 34 to 38 from drawing the reference and
 the clock generator, the OTA's gain at the hot low supply and the carrier
 modes, notes 39 to 41 from the 100 kHz mode's current, note 42 from HD3 on
-the steady state, and notes 43 to 47 from drawing the macro.
+the steady state, and notes 43 to 48 from drawing the macro.
 
 1. Damping lost with the usual phase assignment
 ===============================================
@@ -1870,3 +1870,68 @@ notches and necks of ground between them (163 errors in KLayout, 654 in
 Magic). The holes now keep 0.45 um, and holes within 0.4 um of each other
 merge into one rectangle before they are cut. Each ground is one piece on
 vss.
+
+48. Summing nodes coupled to one half's neighbours
+==================================================
+
+The first macro took each summing node on met4 at the height of the middle
+of its OTA's input column and dropped onto the column there. Its extraction
+(the macro wiring table of ``make macro_extracted``, written by
+``python/sigzbp/macro_wiring.py`` from Magic's extraction of the macro and
+of each leaf) gave 2.49 fF from s1p to v1n and s1n to v1p, past the plan's
+2 fF (section 5.3), and 1.9 fF from the OTA's replica fold (foldr, a bias node
+with no twin) into s1n alone, past the 10% or 0.1 fF by which the halves
+must agree. The met4 now runs on a lane beside the column, farther from
+the channel's axis, and drops onto the column 0.5 um inside its near edge.
+The lane's offset from the column's middle was scanned in the macro's
+extraction, each step rebuilt and extracted (about 6 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane (um)
+     - Worst other net (fF)
+     - foldr into s1n (fF)
+     - Result
+   * - +2.4
+     - under 2
+     - 0.448
+     - halves missed
+   * - -1.8
+     - 1.81 (v1p)
+     - 0.137
+     - halves missed
+   * - -2.0 to -2.2
+     - 1.42 to 1.41 (csa)
+     - 0.119 to 0.104
+     - halves missed
+   * - -2.3
+     - 1.66 (xota1_csa_p)
+     - 0.098
+     - every budget met
+   * - -2.4
+     - 1.95 (csa)
+     - 0.092
+     - vdd halves missed (0.086 / 0.191)
+   * - -2.5 to -3.5
+     - 2.3 to 3.6 (csa)
+     - 0.087 to 0.053
+     - 2 fF missed
+
+The inset of the landing (0.3 to 1.2 um) moved nothing by more than 7 aF.
+At -2.3 um every budget of the table holds, with 0.34 fF left on the worst
+other net and 2 aF on the halves, so the margin is thin and a change of the
+OTA's input columns or of the lane needs the table built again; the macro's
+sign-off does that on every run and fails when the committed table differs.
+The phase lines couple at most 0.72 fF (p1_b) into a summing node, equal on
+both halves within 3 aF.
+
+The same table now gives the design script its summing-node wiring and the
+clock generator's bench its phase-line wire loads, in place of the earlier
+estimates (60 fF a phase line, 10 fF a summing node). The phase lines carry
+41 to 336 fF of top-level wiring against those 60 fF, and the summing nodes
+15.8 to 16.4 fF against 10 fF; the design script's capacitor file did not
+change (fo predicted 50.021 kHz, Q 6.413), and the clock generator's
+sign-off holds with the heavier loads (delay 4.15, 7.97 and 2.77 ns at tt,
+ss_cold and ff_hot, ``signoff run signoff/sigzbp_clkgen.toml`` on the
+commit that brought this table).

@@ -33,6 +33,16 @@ AXIS = {"p1": (-5.2, -0.4, "met3"), "p2": (5.2, 0.4, "met3"), "p1_b": (-6.0, -0.
         "p2_b": (6.0, 0.5, "met4")}
 COLUMNS = ["vss", "vdd", "ib", "pd", "vcm"]
 
+# The summing node climbs to met4 on a lane 2.3 um farther from the axis than
+# the middle of the OTA's input column, and drops onto the column 0.5 um inside
+# its near edge. Run at the column's middle height it coupled 2.5 fF to the other half's V1 and
+# 1.9 fF to the OTA's replica fold on one half only; the lane's height was
+# scanned in the macro's extraction from -3.5 to +2.4 um, and -2.3 um is the
+# only one that holds every summing-node budget of plan section 5.3 (design
+# note 48).
+SUMMING_LANE = -2.3
+SUMMING_LAND = 0.5
+
 # ------------------------------------------------------------------ rings
 RING = 4.0
 RING_GAP = 2.0
@@ -201,17 +211,23 @@ class Channel:
                 square("via3", tap, y, 0.2)
 
     def summing(self, leave):
-        """Summing nodes from the network's edge at +-leave to the middle of
-        the OTA's input columns, the p node to inn and the n node to inp."""
+        """Summing nodes from the network's edge at +-leave to the OTA's input
+        columns, the p node to inn and the n node to inp, each on met4 along its
+        lane and down onto the column's near edge."""
         for pin, sign in (("inn", 1), ("inp", -1)):
             end = self.ota.column(pin).center()
             start = self.x(1.0)
             hline("met2", self.edge, start, sign * leave)
             vline("met2", start, sign * leave, end.y)
             hline("met2", start, self.x(self.u_tap), end.y)
-            stack(self.x(self.u_tap), end.y, "met2", "met4")
-            hline("met4", self.x(self.u_tap), end.x, end.y)
-            square("via3", end.x, end.y, 0.2)
+            column = self.ota.column(pin)
+            land = column.right - SUMMING_LAND if self.sign < 0 else column.left + SUMMING_LAND
+            lane = end.y - sign * SUMMING_LANE
+            stack(self.x(self.u_tap), lane, "met2", "met4")
+            vline("met2", self.x(self.u_tap), end.y, lane)
+            hline("met4", self.x(self.u_tap), land, lane)
+            vline("met4", land, lane, end.y)
+            square("via3", land, end.y, 0.2)
 
     def outputs(self, track, onward):
         """OTA outputs up or down the channel to the network's output tracks,

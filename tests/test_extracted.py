@@ -8,8 +8,8 @@ import re
 
 import pytest
 
-from sigzbp import design, extracted, measure
-from sigzbp.switched import read_branches, read_wire_loads, spice_number
+from sigzbp import design, extracted, macro_wiring, measure
+from sigzbp.switched import read_branches, spice_number
 
 CASE = Path(__file__).resolve().parent / "cases" / "sigzbp_scnet_extracted.spice"
 FEMTO = 1e-15
@@ -130,26 +130,6 @@ def test_missing_or_garbled_table_fails(tmp_path):
 
 # ------------------------------------------------------------------ wire loads
 
-def test_wires_between_leaves_read_from_the_bench_include():
-    loads = read_wire_loads(design.WIRES.read_text())
-    assert loads["s1p"] == pytest.approx(10e-15)
-    assert loads["s2n"] == pytest.approx(10e-15)
-    assert loads["v1n"] == pytest.approx(20e-15)
-    assert loads["outp"] == pytest.approx(30e-15)
-    assert loads["p2d_b"] == pytest.approx(60e-15)
-    assert loads["vcm"] == pytest.approx(50e-15)
-    assert loads["inn"] == pytest.approx(20e-15)
-    assert len(loads) == 21
-    assert not any("." in node for node in loads)
-
-
-def test_wire_load_to_another_net_fails():
-    with pytest.raises(ValueError):
-        read_wire_loads("cw_s1p xdut.xbq.s1p xdut.xbq.s1n 10f\n")
-    with pytest.raises(ValueError):
-        read_wire_loads("cw_s1p xdut.xbq.s1p 0 ten\n")
-
-
 def test_spice_numbers_take_their_suffixes():
     assert spice_number("10f") == pytest.approx(10e-15)
     assert spice_number("1.5p") == pytest.approx(1.5e-12)
@@ -161,18 +141,11 @@ def test_spice_numbers_take_their_suffixes():
         spice_number("1x")
 
 
-def test_design_loads_are_the_table_and_the_wires_summed(tmp_path):
+def test_design_loads_are_the_table_and_the_macro_wiring_summed(tmp_path):
     out = tmp_path / "table.txt"
     extracted.main([str(CASE), "--out", str(out)])
     loads = design.wire_loads(table=out)
-    assert loads["s1p"] / FEMTO == pytest.approx(47.25 + 10, abs=1e-3)
-    assert loads["v1p"] / FEMTO == pytest.approx(160.5 + 20, abs=1e-3)
-    assert loads["outn"] / FEMTO == pytest.approx(143.0 + 30, abs=1e-3)
-
-
-def test_committed_table_is_generated_and_feeds_the_loads():
-    table = extracted.read_table()
-    between = read_wire_loads(design.WIRES.read_text())
-    loads = design.wire_loads()
-    for node in extracted.SUMMING + extracted.DRIVEN:
-        assert loads[node] == pytest.approx(table.rows[node].wiring_f + between[node])
+    top = macro_wiring.read_table()
+    assert loads["s1p"] / FEMTO == pytest.approx(47.25 + top["s1p"] / FEMTO, abs=1e-3)
+    assert loads["v1p"] / FEMTO == pytest.approx(160.5 + top["v1p"] / FEMTO, abs=1e-3)
+    assert loads["outn"] / FEMTO == pytest.approx(143.0 + top["outn"] / FEMTO, abs=1e-3)

@@ -41,7 +41,7 @@ def test_committed_include_is_gates_plus_wire():
     assert phase_loads.GENERATOR in text
     caps = phase_loads.read_include(text)
     assert set(caps) == set(phase_loads.LINES)
-    wires = phase_loads.wire_loads(phase_loads.WIRES.read_text())
+    wires = phase_loads.wire_loads()
     for name in phase_loads.LINES:
         row = re.search(rf"(?m)^\*\s+{name}\s+([\d.]+)\s+([\d.]+)$", text)
         assert row, name

@@ -10,14 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extracted
-from .switched import ChargeModel, read_network, read_wire_loads
+from . import extracted, macro_wiring
+from .switched import ChargeModel, read_network
 
 ROOT = Path(__file__).resolve().parents[2]
 BIQUAD = ROOT / "spice" / "sigzbp_biquad.spice"
 SCNET = extracted.SCHEMATIC
 CAPS = ROOT / "spice" / "sigzbp_caps.spice"
-WIRES = ROOT / "benches" / "wires.inc"
 
 # ------------------------------------------------------------------ targets
 CENTRE_HZ = 50e3
@@ -100,13 +99,10 @@ def netlist():
     return BIQUAD.read_text() + "\n" + SCNET.read_text()
 
 
-def wire_loads(table=None, wires=None):
-    """Load to ground on each node of the wiring table: the drawn network's own and the wires between leaves."""
+def wire_loads(table=None, macro=None):
+    """Load on each node of the wiring table: the drawn network's own and what the macro's wiring adds."""
     rows = extracted.read_table(table or extracted.TABLE).rows
-    between = read_wire_loads(Path(wires or WIRES).read_text())
-    missing = [node for node in rows if node not in between]
-    if missing:
-        raise ValueError(f"{Path(wires or WIRES).name} holds no wire on {' '.join(missing)}")
+    between = macro_wiring.read_table(macro or macro_wiring.TABLE)
     return {node: row.wiring_f + between[node] for node, row in rows.items()}
 
 

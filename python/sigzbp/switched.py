@@ -98,27 +98,6 @@ def read_network(text, name="sigzbp_biquad"):
     return network
 
 
-def read_wire_loads(text):
-    """Wire loads to ground of a bench include, by node of the biquad.
-
-    A bench reaches a net as xdut.NET, as xdut.xbq.NET or, for the top's
-    ports, by its own name. Every net that the top passes to the biquad keeps
-    its name there, so the prefixes are simply dropped.
-    """
-    loads = {}
-    for number, line in enumerate(text.split("\n"), start=1):
-        line = re.sub(r"\s\$.*", "", line).strip()
-        if not line or line[0] in "*.":
-            continue
-        words = line.split()
-        if words[0][0] not in "cC" or len(words) != 4 or "0" not in words[1:3]:
-            raise ValueError(f"line {number} is not a wire load to ground: {line}")
-        node = (words[2] if words[1] == "0" else words[1]).lower()
-        node = re.sub(r"^xdut\.(xbq\.)?", "", node)
-        loads[node] = loads.get(node, 0.0) + spice_number(words[3])
-    return loads
-
-
 class ChargeModel:
     """Exact charge conservation, phase by phase, with OTAs of finite gain.
 
