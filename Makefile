@@ -14,7 +14,7 @@ GDS        := $(LEAVES) build/gds/sigzbp.gds
 LEF        := build/lef/sigzbp.lef
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps layout channel caps extracted check test signoff ripple reset step settling alias modes crossings mismatch sweeps plots profile accuracy clean
+.PHONY: all deps layout channel caps extracted check test signoff ripple reset leak step settling alias modes crossings mismatch sweeps plots profile accuracy clean
 
 # whole channel at one corner
 all: channel
@@ -99,6 +99,21 @@ ripple:
 # start from a V1 state of -0.4, 0 and +0.4 V after the reset, outside CI
 reset:
 	signoff sim signoff/sigzbp.toml supply --corner tt --samples 2 --at kick=-0.4,0,0.4 --out build/reset
+
+# supply leak of each block of the extracted macro, outside CI: the macro's
+# flat extraction with one supply per block, and the tone on one of them at
+# a time (block 1 ref, 2 clk, 3 net, 4 ota1, 5 ota2, 6 the macro's wiring)
+LEAK_CORNERS := ff_hot ss_cold
+
+build/split/sigzbp_split.spice: build/gds/sigzbp.gds python/sigzbp/split_supply.py
+	signoff extract signoff/sigzbp_macro.toml sigzbp
+	cd python && $(PYTHON) -m sigzbp.split_supply --out $(CURDIR)/$@
+
+leak: deps build/split/sigzbp_split.spice
+	for corner in $(LEAK_CORNERS); do \
+	  signoff sim $(OUTSIDE) supply_split --corner $$corner --samples 2 --at block=1,2,3,4,5,6 -j 2 \
+	    --out build/leak/$$corner || exit 1; \
+	done
 
 # OTA charge-step overshoot, for comparison with pm_deg, outside CI
 step:
