@@ -11,7 +11,7 @@
 
 * supplies
 * block picks the toned supply: 1 ref, 2 clk, 3 net, 4 ota1, 5 ota2,
-* 6 the macro's own wiring, 0 all of them and the ADC load, as in the
+* 6 the macro's own wiring, 7 the ADC load, 0 all of them, as in the
 * supply bench. Every other supply is clean.
 .param block=0
 .param tone=polarity*ripple
@@ -21,7 +21,7 @@ vsup_clk    vdd_clk  0 sin({vdd} {(block == 0 || block == 2) ? tone : 0} {fin})
 vsup_net    vdd_net  0 sin({vdd} {(block == 0 || block == 3) ? tone : 0} {fin})
 vsup_ota1   vdd_ota1 0 sin({vdd} {(block == 0 || block == 4) ? tone : 0} {fin})
 vsup_ota2   vdd_ota2 0 sin({vdd} {(block == 0 || block == 5) ? tone : 0} {fin})
-vsup_adc    vdd_adc  0 sin({vdd} {block == 0 ? tone : 0} {fin})
+vsup_adc    vdd_adc  0 sin({vdd} {(block == 0 || block == 7) ? tone : 0} {fin})
 
 * 20 mVpp differential input tone
 vinp in_p 0 sin({vdd/2} {amp/4} {fin})
