@@ -12,13 +12,13 @@ from sigzbp import measure, records  # noqa: E402
 
 
 def alias_gain(samples, mode):
-    """Output over input at the carrier, both read at the ADC's instants.
+    """Output over input at the carrier, each read once a clock period.
 
     Sampled at fs, a tone at fs - fo or one of its images is a tone at fo,
     so the output's fit keeps the filter's ring and the input's needs none.
     """
     output = measure.tone_with_ring(samples.time, samples.output, mode.tone_hz, mode.ring)
-    source = measure.sine_fit(samples.time, samples.input, mode.tone_hz)
+    source = measure.sine_fit(samples.input_time, samples.input, mode.tone_hz)
     return output, source
 
 

@@ -35,7 +35,7 @@ def rejection(plus, minus, mode=records.Mode()):
     signal = (plus.output[:count] + minus.output[:count]) / 2
     supply = (plus.output[:count] - minus.output[:count]) / 2
     wanted = measure.tone_with_ring(time, signal, mode.tone_hz, mode.ring)
-    source = measure.sine_fit(time, plus.input[:count], mode.tone_hz)
+    source = measure.sine_fit(plus.input_time[:count], plus.input[:count], mode.tone_hz)
 
     # The leak's start-up rings at the filter's poles, so its ring is held at
     # the one the signal fit finds. A free ring in a record of tens of uV

@@ -41,7 +41,7 @@ def tone_figures(samples, mode):
     models no ring at all and checks the fit.
     """
     whole = measure.tone_with_ring(samples.time, samples.output, mode.tone_hz, mode.ring, harmonics=3)
-    source = measure.sine_fit(samples.time, samples.input, mode.tone_hz)
+    source = measure.sine_fit(samples.input_time, samples.input, mode.tone_hz)
     figures = {
         "gain_db": measure.decibels(whole.amplitude / source.amplitude),
         "out_vpp": 2 * whole.amplitude,

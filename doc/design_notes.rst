@@ -1935,3 +1935,61 @@ change (fo predicted 50.021 kHz, Q 6.413), and the clock generator's
 sign-off holds with the heavier loads (delay 4.15, 7.97 and 2.77 ns at tt,
 ss_cold and ff_hot, ``signoff run signoff/sigzbp_clkgen.toml`` on the
 commit that brought this table).
+
+49. Input read at the switches' kick
+====================================
+
+Every bench that refers its output to the input (tone, alias, channel and
+supply) read the input pins at the falling edge of smp, which is the edge
+of phase 1 where the network's switches kick the pins through the source's
+1 kOhm. ``make accuracy_hf`` found it: at fs = 1 MHz and tt the tone's gain
+read 12.024 dB with the channel's options against 11.815 dB at the reltol
+1e-4 reference, while the output's amplitude differed by 0.06% only. Read at
+the edge, the input's fit depends on where the solver puts its timepoints
+inside the kick. The input's fit from the same records, read at the edge
+and a quarter clock period earlier, is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - At the edge (mV)
+     - A quarter period earlier (mV)
+     - Difference (dB)
+   * - 1 MHz tt, reference
+     - 99.950
+     - 100.139
+     - -0.016
+   * - 1 MHz tt, chosen options
+     - 97.439
+     - 100.134
+     - -0.237
+   * - 1 MHz ss_cold, chosen options
+     - 99.662
+     - 100.171
+     - -0.044
+   * - 500 kHz ss_cold_lowrc
+     - 98.244
+     - 100.008
+     - -0.155
+   * - 500 kHz ff_cold_highv
+     - 97.998
+     - 100.005
+     - -0.176
+   * - 500 kHz ss_hot_lowv
+     - 97.211
+     - 100.044
+     - -0.250
+
+The 500 kHz records are the tone runs of ``make crossings`` on the extracted
+macro (commit f2ee734), the 1 MHz ones those of ``make accuracy_hf`` on the
+same commit. The input is now read a quarter clock period before each
+edge, in the middle of phase 1, where the kick has settled and the pins
+carry the source's 100 mV less the 1 kOhm's share. Every gain that the
+benches refer to the input therefore reads 0.15 to 0.25 dB lower than before
+at 500 kHz, and the supply rejection by the same amount. The 50 kHz gain
+rows kept their margins (section 5 of the datasheet gives the new figures).
+Read again from the same 1 MHz records, the tone's gain is 11.800 and
+11.795 dB at tt and 11.813 and 11.828 dB at ss_cold, reference and chosen,
+within the accuracy record's 0.02 dB. ``make accuracy`` at 500 kHz was not
+run again after the change.

@@ -247,6 +247,20 @@ def test_samples_read_the_held_value_after_each_fall(tmp_path):
     assert got.output[:3] == pytest.approx([0, 1, 2])
 
 
+def test_input_is_read_clear_of_the_switches_kick(tmp_path):
+    time = np.arange(0, 400e-6, 5e-9)
+    smp = np.where((time % 2e-6) < 1e-6, 1.8, 0.0)
+    since = (time - 1e-6) % 2e-6
+    tone = 0.1 * np.sin(2 * math.pi * 50e3 * time)
+    ind = np.where(since < 30e-9, 0.75 * tone, tone)
+    path = tmp_path / "record.dat"
+    np.savetxt(path, np.column_stack([time, smp, ind, ind]), header="time smp adcd ind", comments="")
+    got = records.samples(path, after=20e-6, vdd=1.8)
+    assert got.input_time == pytest.approx(got.time - 0.5e-6)
+    fit = measure.sine_fit(got.input_time, got.input, 50e3)
+    assert fit.amplitude == pytest.approx(0.1, rel=1e-3)
+
+
 def test_decibels_refuse_zero_and_negative():
     assert measure.decibels(10.0) == pytest.approx(20.0)
     for bad in (0.0, -1.0, math.nan):

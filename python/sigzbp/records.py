@@ -28,6 +28,7 @@ SETTLE_S = (RELEASE_PERIODS + START_PERIODS) / RATE_HZ
 RING = (49.87e3, 40.8e-6)  # ideal filter's ring, where every tone fit starts its search
 STEADY_DECAYS = 5          # ring time constants from pd's release to the steady state
 CLOCK_SPREAD = 0.01        # a record's clock may differ this much from its mode's
+INPUT_LEAD = 0.25          # clock periods by which the input is read before each edge
 
 
 @dataclass(frozen=True)
@@ -81,9 +82,14 @@ def mode(arguments=None):
 
 @dataclass
 class Samples:
-    time: np.ndarray     # falling edges of smp
-    output: np.ndarray   # held differential ADC value
-    input: np.ndarray    # differential input at the pins, at the same edges
+    time: np.ndarray                # falling edges of smp
+    output: np.ndarray              # held differential ADC value
+    input: np.ndarray               # differential input at the pins
+    input_time: np.ndarray = None   # instants of the input, the edges unless given
+
+    def __post_init__(self):
+        if self.input_time is None:
+            self.input_time = self.time
 
 
 def environment(name):
@@ -115,8 +121,13 @@ def samples(path, after, vdd=None, input_name="ind", mode=Mode()):
     if edges.size < 16:
         raise measure.MeasureError(f"{path} holds only {edges.size} ADC samples after {after * 1e6:g} us")
     output = measure.sample(data["time"], data["adcd"], edges + mode.hold_s)
-    level = measure.sample(data["time"], data[input_name], edges) if input_name else np.zeros_like(edges)
-    return Samples(edges, output, level)
+
+    # The switches kick the input pins through the source's 1 kOhm at the
+    # edge itself, which read there lowers the input's fit by 2 to 3%, so the
+    # input is read a quarter clock period earlier, where the kick has settled.
+    reads = edges - INPUT_LEAD / mode.clock_hz
+    level = measure.sample(data["time"], data[input_name], reads) if input_name else np.zeros_like(edges)
+    return Samples(edges, output, level, reads)
 
 
 def printed(text, names, source):
