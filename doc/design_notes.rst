@@ -9,8 +9,9 @@ the OTA, notes 22 to 25 from the real-number model, notes 26 to 30 from
 drawing the switched-capacitor network, notes 31 to 33 from cutting the
 cost of the simulations, notes 34 to 38 from drawing the reference and
 the clock generator, the OTA's gain at the hot low supply and the carrier
-modes, notes 39 to 41 from the 100 kHz mode's current, note 42 from HD3 on
-the steady state, and notes 43 to 48 from drawing the macro.
+modes, notes 39 to 41 from the 100 kHz mode, note 42 from HD3 on
+the steady state, and notes 43 to 49 from drawing the macro and
+signing it off.
 
 1. Damping lost with the usual phase assignment
 ===============================================
@@ -1594,6 +1595,86 @@ ff_hot_lowv and ss, 85 C, 1.62 V before. With hf low the 50 kHz carrier at
 tt reads 50.02 kHz, Q 6.427, 12.26 dB, HD3 -72.9 dBc and 208.65 uA, and the
 5 kHz carrier 5.002 kHz, Q 6.425 and 12.28 dB (commit 981f585).
 
+
+41. Transient options at fs = 1 MHz
+==================================
+
+The channel's transient options were held against the reltol 1e-4
+reference at 500 kHz only (note 31). ``make accuracy_hf`` runs the 100 kHz
+ring-down and tone at tt and ss_cold at the reference and at the chosen
+options. On the extracted macro of commit f2ee734 two figures of the
+chosen options lay outside the record's tolerances: the tone's gain at tt
+(+0.209 dB against 0.02 dB), which was the input read at the switches'
+kick (note 49), and the ring-down's fo at ss_cold (+0.093% against 0.05%).
+The 100 kHz ring-down deck now keeps ngspice's default trtol of 7, which
+is also the reference's. The table below gives the record with the tone's
+figures read again by the post script of commit ffe8056 from the same
+records, and the ring-down at trtol 7 from ``signoff sim
+signoff/outside/sigzbp_accuracy.toml ringdown_100k --corner tt,ss_cold
+--samples 0`` on the same circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Reference
+     - Chosen
+     - Difference
+     - Tolerance
+   * - fo_100k
+     - tt
+     - 99.8346 kHz
+     - 99.8274 kHz
+     - -0.007%
+     - 0.05%
+   * - fo_100k
+     - ss_cold
+     - 98.6914 kHz
+     - 98.7373 kHz
+     - +0.047%
+     - 0.05%
+   * - q_100k
+     - tt
+     - 6.4663
+     - 6.4662
+     - -0.002%
+     - 0.5%
+   * - q_100k
+     - ss_cold
+     - 6.6862
+     - 6.6775
+     - -0.13%
+     - 0.5%
+   * - gain_100k
+     - tt
+     - 11.800 dB
+     - 11.795 dB
+     - -0.005 dB
+     - 0.02 dB
+   * - gain_100k
+     - ss_cold
+     - 11.813 dB
+     - 11.828 dB
+     - +0.015 dB
+     - 0.02 dB
+   * - idd_hf
+     - tt
+     - 257.50 uA
+     - 257.47 uA
+     - -0.011%
+     - 0.5%
+   * - idd_hf
+     - ss_cold
+     - 224.29 uA
+     - 224.36 uA
+     - +0.028%
+     - 0.5%
+
+The tone's fitted ring reads Q 6.819 at the reference and 6.793 at the
+chosen options at ss_cold, 0.4% apart. fo at ss_cold is 0.003% inside its
+tolerance, so the 1 MHz ring-down has no margin for coarser options.
+``make accuracy_hf`` itself was not run again after these two changes.
 
 42. HD3 read from the start-up ring
 ===================================
