@@ -10,7 +10,7 @@ drawing the switched-capacitor network, notes 31 to 33 from cutting the
 cost of the simulations, notes 34 to 38 from drawing the reference and
 the clock generator, the OTA's gain at the hot low supply and the carrier
 modes, notes 39 to 41 from the 100 kHz mode, note 42 from HD3 on
-the steady state, and notes 43 to 49 from drawing the macro and
+the steady state, and notes 43 to 50 from drawing the macro and
 signing it off.
 
 1. Damping lost with the usual phase assignment
@@ -2074,3 +2074,28 @@ Read again from the same 1 MHz records, the tone's gain is 11.800 and
 11.795 dB at tt and 11.813 and 11.828 dB at ss_cold, reference and chosen,
 within the accuracy record's 0.02 dB. ``make accuracy`` at 500 kHz was not
 run again after the change.
+
+50. Sample times scattered by the solver's timepoints
+=====================================================
+
+At ff, -20 C, 1.98 V the crossings' tone read a steady-state HD3 of
+-73.62 dBc from the fit and -75.75 dBc from the Hann FFT of the same
+samples, 2.13 dB apart against the project's 2 dB (``make crossings`` on
+the extracted macro, commit f2ee734). A 300-period record of the same
+corner (``signoff sim signoff/outside/sigzbp_outside.toml tone --corner
+ff_cold_highv --samples 0 --at periods=300``) widened the gap to 2.79 dB
+with no ring left, so the ring was not the cause. The fit took each sample
+at the falling edge of smp as found by interpolating between the solver's
+timepoints, and those edges scattered by 1.7 ns rms about the clock's
+period. With 0.4 V of carrier that scatter is 0.2 mV of error, three
+times the third harmonic, and the fit spread it over its terms, while the
+FFT assumes a fixed period. The same 20 samples fitted at uniform times
+read -75.73 dBc, the FFT's figure.
+
+The samples now take their times from the straight line through the
+edges, since every bench's clock is periodic, and a record whose edges
+skip, repeat or stray by more than 2% of a period from that line fails.
+Read again from the same records, ff_cold_highv's fit gives -75.77 dBc
+against the FFT's -75.75 dBc, and the 300-period record -75.76 dBc against
+-75.72 dBc. The other crossings moved by less than 0.01 dB, and the
+ring-down's fo and Q by nothing in the fourth digit.

@@ -261,6 +261,32 @@ def test_input_is_read_clear_of_the_switches_kick(tmp_path):
     assert fit.amplitude == pytest.approx(0.1, rel=1e-3)
 
 
+def test_samples_take_the_clock_line_through_scattered_edges(tmp_path):
+    steps = np.random.default_rng(7).uniform(4e-9, 20e-9, 30000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time < 300e-6]
+    phase = time % 2e-6
+    smp = 1.8 * np.clip(np.minimum(phase, 1e-6 - phase + 1e-9) / 1e-9, 0, 1)
+    path = tmp_path / "record.dat"
+    np.savetxt(path, np.column_stack([time, smp, np.zeros_like(time)]), header="time smp adcd", comments="")
+    found = measure.falling_edges(time, smp, 0.9)
+    assert np.std(np.diff(found[found > 20e-6])) > 1e-9
+    got = records.samples(path, after=20e-6, vdd=1.8, input_name=None)
+    spacing = np.diff(got.time)
+    assert np.ptp(spacing) < 1e-15
+    assert spacing[0] == pytest.approx(2e-6, rel=1e-4)
+
+
+def test_samples_refuse_a_clock_that_skips_an_edge(tmp_path):
+    time = np.arange(0, 100e-6, 5e-9)
+    smp = np.where((time % 2e-6) < 1e-6, 1.8, 0.0)
+    smp[(time > 41e-6) & (time < 43e-6)] = 0.0
+    path = tmp_path / "record.dat"
+    np.savetxt(path, np.column_stack([time, smp, np.zeros_like(time)]), header="time smp adcd", comments="")
+    with pytest.raises(measure.MeasureError, match="edge"):
+        records.samples(path, after=0.0, vdd=1.8, input_name=None)
+
+
 def test_decibels_refuse_zero_and_negative():
     assert measure.decibels(10.0) == pytest.approx(20.0)
     for bad in (0.0, -1.0, math.nan):

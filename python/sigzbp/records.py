@@ -29,6 +29,7 @@ RING = (49.87e3, 40.8e-6)  # ideal filter's ring, where every tone fit starts it
 STEADY_DECAYS = 5          # ring time constants from pd's release to the steady state
 CLOCK_SPREAD = 0.01        # a record's clock may differ this much from its mode's
 INPUT_LEAD = 0.25          # clock periods by which the input is read before each edge
+EDGE_SCATTER = 0.02        # periods by which an edge may stray from the clock's line
 
 
 @dataclass(frozen=True)
@@ -103,6 +104,25 @@ def folder():
     return Path(environment("SIGNOFF_DIR"))
 
 
+def periodic(edges, mode, source):
+    """The straight line through a periodic clock's edges, at each edge.
+
+    An edge is found by interpolating smp between the solver's timepoints,
+    up to a hundredth of a period apart, which scatters it by a few ns. Taken
+    as sample times, that scatter reads as a tone's error on a fit: 1.7 ns
+    rms moved HD3 at 50 kHz by 3 dB. The benches' clock is periodic, so each
+    sample takes its edge's place on the line.
+    """
+    count = np.round((edges - edges[0]) * mode.clock_hz)
+    if np.any(np.diff(count) != 1):
+        raise measure.MeasureError(f"{source} misses or repeats an edge of smp")
+    slope, start = np.polyfit(count, edges, 1)
+    line = start + slope * count
+    if np.max(np.abs(edges - line)) * mode.clock_hz > EDGE_SCATTER:
+        raise measure.MeasureError(f"{source}: the edges of smp stray from a fixed period")
+    return line
+
+
 def samples(path, after, vdd=None, input_name="ind", mode=Mode()):
     """ADC samples after a time, from a wrdata record with smp, adcd and the input."""
     vdd = float(environment("SIGNOFF_VDD")) if vdd is None else vdd
@@ -120,6 +140,7 @@ def samples(path, after, vdd=None, input_name="ind", mode=Mode()):
     edges = edges[(edges > after) & (edges + mode.hold_s < data["time"][-1])]
     if edges.size < 16:
         raise measure.MeasureError(f"{path} holds only {edges.size} ADC samples after {after * 1e6:g} us")
+    edges = periodic(edges, mode, path)
     output = measure.sample(data["time"], data["adcd"], edges + mode.hold_s)
 
     # The switches kick the input pins through the source's 1 kOhm at the
