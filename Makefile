@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
 OUTSIDE    := signoff/outside/sigzbp_outside.toml
-CROSSINGS  := ss_cold_lowrc,ss_hot_lowv,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv,ff_cold_highv
+CROSSINGS  := ss_cold_lowrc,ss_hot_lowv,ss_hot_lowv_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ss_cold_highv,ff_cold_highv
 LEAVES     := build/gds/sigzbp_ota.gds build/gds/sigzbp_scnet.gds build/gds/sigzbp_ref.gds build/gds/sigzbp_clkgen.gds
 GDS        := $(LEAVES) build/gds/sigzbp.gds
 LEF        := build/lef/sigzbp.lef
@@ -164,9 +164,10 @@ alias:
 # every bench that CI runs at every crossing of the ranges, once, and a table
 # of each row at each crossing from their values, outside CI. --samples 0
 # keeps the mismatch rows of the outside configuration out of the first run;
-# the supply bench takes two mismatch samples. make crossings CROSSINGS=x runs
-# one crossing, and make crossings_table tables finished runs again, in
-# Markdown and as the datasheet's list table (table.md, table.rst).
+# the supply bench takes two mismatch samples, and the OTA's gain bench runs
+# with hf low and high. make crossings CROSSINGS=x runs one crossing, and
+# make crossings_table tables finished runs again, in Markdown and as the
+# datasheet's list table (table.md, table.rst).
 CROSSINGS_JOBS  ?= $(SIGNOFF_JOBS)
 CROSSINGS_TABLE := cd python && \
                    $(PYTHON) -m sigzbp.crossings $(OUTSIDE) $(CURDIR)/build/crossings --rst \
@@ -181,6 +182,8 @@ crossings: deps $(GDS)
 	  --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings/nominal || status=1; \
 	signoff sim $(OUTSIDE) supply --corner $(CROSSINGS) --samples 2 -j $(CROSSINGS_JOBS) \
 	  --out build/crossings/supply || status=1; \
+	signoff sim $(OUTSIDE) ota_gain --corner $(CROSSINGS) --samples 0 --at hf_level=0,1 -j $(CROSSINGS_JOBS) \
+	  --out build/crossings/ota || status=1; \
 	($(CROSSINGS_TABLE)) || status=1; \
 	exit $$status
 

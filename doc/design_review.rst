@@ -502,12 +502,12 @@ figures, the loop stability with hf high at four corners, or start-up.
        low). The raise multiplies a reference current that is already 2.7
        times the design's at ff_hot, and the cascode bias diodes follow it,
        so the low output leaves the NMOS cascode 0.14 V.
-     - Not fixed. A raise that tops the bias up to a floor instead of
-       multiplying it would leave the fast corners alone, where the
-       hf-low bias already settles faster than ss_cold with hf high. Listed
-       as ``hf_ota_gain``.
-     - The reviewer's DC and AC runs of the ota_gain deck with hf tied
-       high. The mode rows at ff_hot hold (CI figures in the datasheet).
+     - The raise no longer multiplies the reference. hf adds a top-up that
+       fades where the reference is high (design note 40).
+     - The OTA's gain row of ``signoff/sigzbp_ota.toml``, now at hf low
+       and high: 76.6, 76.0, 77.1 and 69.9 dB with hf high at tt, ss_cold,
+       ff_hot and ff_hot_lowv (commit 981f585), and 72.9 dB at ss, 85 C,
+       1.62 V from the same deck (design note 40).
    * - MC2
      - major
      - At fs = 1 MHz and ss_cold, fo is 2.1% and Q 8.8% from 100.04 kHz and
@@ -524,9 +524,12 @@ figures, the loop stability with hf high at four corners, or start-up.
      - major
      - The plan's demodulator adds 20 uA with hf high, and the channel alone
        takes 343.5 uA at tt there, so the 350 uA row cannot hold with it.
-     - Not fixed. It belongs to the demodulator's step, and the floor-type
-       raise of MC1 would leave room for it. Listed as ``hf_current_iq``.
-     - Not run yet.
+     - The top-up of MC1 brought the channel to 330 uA or less with hf
+       high at every corner and crossing, which leaves the demodulator
+       20 uA everywhere but at ff_hot. The rest belongs to the
+       demodulator's step. Listed as ``hf_current_iq``.
+     - The row idd_hf at tt, ss_cold and ff_hot in CI and at every
+       crossing in ``make crossings``.
    * - MC4
      - minor
      - The figure for ff_hot with hf high was an estimate ("about 490 uA"),
@@ -549,3 +552,195 @@ figures, the loop stability with hf high at four corners, or start-up.
      - The crossing ff_cold_highv joins ``make crossings``.
      - ``signoff sim signoff/outside/sigzbp_outside.toml clkgen --corner
        ff_cold_highv``: smallest gap 5.24 ns, delay 2.88 ns, at both clocks.
+
+10. Review of the macro and the hf floor
+========================================
+
+The plan's changes for the drawn macro (the hf bias as a floor, HD3 on the
+steady state, the macro's wiring and configuration) were reviewed by
+reading the specification, the whole plan, the landed netlists and
+configurations, and by three DC temperature sweeps of the reference, a poly
+resistor, an nfet's Vgs and one input-pair finger at ss and ff. Its
+findings are below with the fix that each got and the test or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - HW1
+     - major
+     - The tone's fit started 20 us after pd fell, where the start-up ring
+       is about 500 mVpp. At ff, -20 C, 1.98 V the bench read HD3
+       -56.4 dBc with a 2.7 mV fit residual, while the last 600 us of an
+       800 us record read -76.5 dBc.
+     - HD3 is fitted over the whole carrier cycles from five ring time
+       constants after pd falls, and a Hann FFT of the same samples is
+       printed beside it (design note 42). The samples take their times
+       from the clock's line, because the scatter of the interpolated edges
+       moved the fit by 2 dB at that corner (design note 50).
+     - The project's row hd3_agree (fit and FFT within 2 dB) at tt, ss_cold
+       and ff_hot in CI and at every crossing in ``make crossings``;
+       ``tests/test_tone.py`` (a synthetic record with a known third
+       harmonic under a large start-up ring) and the edge tests of
+       ``tests/test_measure.py``.
+   * - HW2
+     - major
+     - With hf high the channel took 530 uA at ff_hot against its 350 uA
+       row, and the OTA's gain with hf high was 65.2 dB at ff_hot and
+       56.2 dB at ff, 85 C, 1.62 V.
+     - Phase 1 is stretched by delaying its falling edge (design note 39),
+       and hf adds a top-up m (F - k Iref) that fades where the reference
+       is high instead of multiplying it (design note 40).
+     - The row idd_hf at tt, ss_cold and ff_hot in CI and at every crossing
+       in ``make crossings``; the OTA's gain row of
+       ``signoff/sigzbp_ota.toml`` at hf low and high.
+   * - MR1
+     - major
+     - A floor from a threshold over a poly resistor has no size that works:
+       the same gm costs 27% more bias at 85 C than at -20 C, so
+       ss, 85 C, 1.62 V needs about 16.5 uA of reference-equivalent bias
+       for Q 6.86, and the project's crossings lacked that corner.
+     - The need came down first with the stretch, the top-up was sized
+       against ss_hot_lowv and the resistor crossings as well as ss_cold,
+       with its own current counted at ff_hot (three attempts, design note
+       40), and ss_hot_lowv joined the crossings. The tone's fitted ring
+       there reads Q 6.90 on the macro against 6.86, listed as
+       ``q_100k_ring_margin``.
+     - ringdown_100k and tone_100k at every crossing in ``make crossings``
+       (ring-down Q 6.75 and tone's ring 6.90 at ss_hot_lowv, hf current
+       320.9 uA at ff_hot_lowv_lowrc and 292.4 uA at ff_cold_highv); the
+       OTA's gain with hf high at ss, 85 C, 1.62 V, 72.9 dB (design note
+       40).
+   * - MR2
+     - major
+     - With only the macro listed, the model bench's cells would be
+       refused, the noise, stability and start-up decks would fall back to
+       schematics, and the network's fault would leave the macro unpatched.
+     - The four leaves stay listed beside the macro; channel decks take the
+       macro's extraction and block decks the leaves'; every circuit fault
+       rebuilds the macro too; the datasheet says which rows come from
+       which.
+     - @MR2RUN@
+   * - MR3
+     - minor
+     - A record long enough to leave the ring out of HD3, and a tone row in
+       the macro's configuration, would take CI to about 185 to 205
+       CPU-minutes against 150.
+     - HD3 is read later in the same 150-period record, and the macro's
+       configuration has one row of its own, the 60-period ring-down's fo.
+     - @MR3RUN@
+   * - MR4
+     - minor
+     - The network's axis nets leave at its left edge beside s1p, v1p and
+       inp, so every route to the axis would cross one half only, and one
+       met4 crossing of s1p adds about 3.3 aF against a bare 10% halves
+       rule.
+     - The bundle runs down the channel between OTA1 and the network, past
+       the axis by the same length on both sides, over a met3 vss shield;
+       the halves rule has a 0.1 fF floor; the summing nodes reach their
+       OTAs on a lane beside the input column (design note 48).
+     - The macro's wiring table ``python/sigzbp/macro_extracted.txt``
+       (``make macro_extracted``), which the macro's sign-off builds again
+       and compares: phase lines at most 0.72 fF into a summing node,
+       halves within 3 aF; other nets at most 1.66 fF, halves within
+       0.098 fF. ``tests/test_macro_wiring.py`` checks the table's
+       budgets and a case with a net on one half only.
+
+11. Review of the hf top-up and the longer phase 1
+==================================================
+
+The top-up of the 100 kHz mode and the stretch of phase 1 (design notes 39
+and 40) were reviewed by a reviewer who had only the specification, the
+plan and the change. It read the changed netlists, layouts and the gain
+deck, and ran about 90 simulations of the extracted macro and of the drawn
+reference and OTA (at most two at once), with scratch configurations that
+only add corners or a bench to the project's own. Its findings are below.
+It found sound: the generator's start with hf high from the supply ramp
+and after power-down (12.57, 11.90 and 15.16 uA at tt, ss_cold and
+ff_hot), its return to the hf-low current when hf falls, the top-up under
+eight mismatch samples of the reference, the top-up against temperature
+(never negative), the clock generator at nine corners and crossings at
+500 kHz and 1 MHz (gap at least 5.67 ns, delay at most 7.96 ns, smp falling
+8.3 to 21.5 ns before p2 rises), and the supply current with hf low at tt
+(209.66 uA). It did not run the 50 kHz and 5 kHz rows after the stretch,
+hf switched during operation, DRC and LVS of the changed leaves, or skewed
+process corners other than for the OTA's gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - HW3
+     - major
+     - At ss, 85 C, 1.62 V the tone's fitted ring reads Q 6.90 on the
+       extracted macro (6.88 on the merge of the change) against the plan's
+       6.86, with a top-up of only 0.63 uA a side there.
+     - Not fixed. A larger top-up there lifts ff_hot alike (design note
+       40). Listed as ``q_100k_ring_margin``.
+     - The project's row ring_q_100k (at most 6.86) at tt, ss_cold and
+       ff_hot in CI and at every crossing in ``make crossings``.
+   * - HW4
+     - major
+     - At ss_cold two of four fixed-seed mismatch samples read the tone's
+       ring at Q 6.95, and the ring-down at 6.77 and 6.78, about one sigma
+       from 6.86 and 0.05 from the row's 7.
+     - Not fixed, for the reason of HW3. Listed as ``q_100k_mismatch``.
+     - The reviewer's ``signoff sim signoff/outside/sigzbp_outside.toml
+       tone_100k ringdown_100k --corner ss_cold --samples 4``. No longer
+       mismatch record at 1 MHz has been run yet.
+   * - HW5
+     - minor
+     - With hf high the channel takes 331.6 uA at ff_hot on the macro
+       against the 330 uA that keeps the demodulator's 20 uA, and 329.5 uA
+       at ss, 85 C, 1.62 V with low R and C, while the datasheet and the
+       open item quoted 329.6 uA from the leaves.
+     - The datasheet and ``hf_current_iq`` carry the macro's figures.
+     - The row idd_hf (350 uA) at every corner in CI and at every crossing
+       in ``make crossings``.
+   * - HW6
+     - major
+     - At ss, 85 C, 1.62 V with low R and C the OTA's gain at +-0.2 V of
+       output is 65.35 and 65.20 dB with hf low and high on the drawn
+       reference (63.94 dB with hf high on the schematic's), against
+       66 dB. The crossing was not in the project's list. A skewed fs
+       corner reads 61.3 dB.
+     - The crossing ss_hot_lowv_lowrc joins ``make crossings``, which now
+       also runs the OTA's gain bench with hf low and high at every
+       crossing. The gain itself is not fixed; listed as
+       ``ota_gain_hot_lowrc``. Skewed corners are outside the
+       specification's corners and were not taken up.
+     - The project's row ota_gain_crossing of the outside configuration
+       in ``make crossings``.
+   * - HW7
+     - minor
+     - The schematic of the reference gives about twice the drawn top-up
+       (8.21 against 4.44 uA a side at ss_cold), because the drawn share,
+       diode and hf units are fingers of other widths. The OTA's gain row
+       with hf high ran on the schematic's reference.
+     - The OTA's configuration lists the reference with its layout, so its
+       gain bench runs on the drawn reference, and the schematic's comment
+       says that its figures are the drawn block's. The schematic still
+       differs; listed as ``ref_schematic_topup``.
+     - ``signoff run signoff/sigzbp_ota.toml`` (cells.spice of each
+       ota_gain run holds the extracted reference).
+   * - HW8
+     - minor
+     - With hf high and pd high the generator is stopped and pup floats, so
+       the hf units leak into ib1 and ib2: the channel's power-down current
+       is 8.63 nA at tt and 1029 nA at ff_hot with hf high against 5.89 and
+       987 nA with hf low.
+     - The datasheet gives the power-down current with hf low and high.
+     - The reviewer's ``signoff sim signoff/sigzbp.toml current --corner
+       tt,ff_hot --at hf_level=1``. The specification's power_down row is
+       reported at tt with hf low and binds nothing.

@@ -48,6 +48,10 @@ xmc2  ib2   vpc   nc2   vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=1  ad=4.64   as
 * low and the silicon hot and fast, where the OTAs need no raise, so the
 * top-up fades there (0.4 uA a side at ff_hot) and reaches 4.4 uA a side at
 * ss_cold. The generator runs only with hf high and takes about 7 uA.
+* Those figures are the drawn block's. This schematic gives about twice the
+* top-up, because the layout splits the share, the diode and the hf units
+* into fingers of other widths, whose binned models carry other currents per
+* width, so the benches take the reference from its extracted layout.
 xmo1h nh1   pup   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=30   l=2  ad=8.7    as=8.7    pd=60.58  ps=60.58
 xsh1  ib1   hf_b  nh1   vdd sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmo2h nh2   pup   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=30   l=2  ad=8.7    as=8.7    pd=60.58  ps=60.58
