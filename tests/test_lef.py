@@ -88,3 +88,18 @@ END m
     assert not covered(outline, rects)
     assert covered(outline, rects + [(80, 20, 90, 45)])
     assert not covered(outline, [])
+
+
+PINS = {"inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL"), "clk": ("INPUT", "SIGNAL"),
+        "pd": ("INPUT", "SIGNAL"), "hf": ("INPUT", "SIGNAL"), "outp": ("OUTPUT", "SIGNAL"),
+        "outn": ("OUTPUT", "SIGNAL"), "smp": ("OUTPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"),
+        "vss": ("INOUT", "GROUND")}
+
+
+def test_every_pin_has_its_direction_and_use(lef):
+    found = {}
+    for name, body in re.findall(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", lef, re.S | re.M):
+        direction = re.search(r"DIRECTION\s+(\S+)\s*;", body)
+        use = re.search(r"USE\s+(\S+)\s*;", body)
+        found[name] = (direction and direction.group(1), use and use.group(1))
+    assert found == PINS
