@@ -1895,6 +1895,58 @@ by more than 10 dB with the ring's size and the steady one stays within
 This closes the open item ``hd3_window`` of design note 32. The record
 keeps its length, so CI's time does not change.
 
+43. Supply leak by block on the macro
+====================================
+
+The plan shares 0.4 mV of differential output from 20 mV on vdd among the
+blocks (section 3). ``make leak`` splits the macro's flat extraction so that
+each block has a supply of its own (``python/sigzbp/split_supply.py``), and
+tones one supply at a time while the others stay clean, on two fixed-seed
+mismatch samples at ff_hot and ss_cold. The table below gives the leak at
+the ADC's input for each block, from the runs of commit f2ee734 read by the
+post script of commit c0cefea. Block 6 is the macro's own wiring and rings,
+block 7 the bench's ADC load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block toned
+     - ff_hot (uV)
+     - ss_cold (uV)
+   * - 1, reference
+     - 1.80, 1.76
+     - 1.76, 1.89
+   * - 2, clock generator
+     - 5.32, 4.69
+     - 17.1, 21.0
+   * - 3, network
+     - 3.77, 3.53
+     - 0.64, 2.39
+   * - 4, OTA1
+     - 28.1, 35.2
+     - 14.3, 44.2
+   * - 5, OTA2
+     - 63.1, 35.7
+     - 43.3, 11.8
+   * - 6, macro's wiring
+     - 2.44, 2.19
+     - 1.88, 1.64
+   * - 7, ADC load
+     - 0.26, 0.14
+     - 0.71, 0.61
+
+The blocks add up to at most 105 uV at ff_hot and 84 uV at ss_cold, a
+quarter of the 0.4 mV budget, and the OTAs carry most of it, as in the
+plan's figures for the drawn leaves (OTAs 42 to 56 uV, clock generator 14
+to 22 uV at ss_cold). The review measured 52 to 72 uV for the OTAs and 1.4
+to 5.2 uV for the clock generator at ff_hot on the drawn leaves. The
+mismatch samples move each OTA's leak by a factor of three, because the leak
+is the difference of two halves. The macro's own wiring adds about 2 uV.
+Which wire of the macro lowered the worst rejection from 59.3 to 55.5 dB
+(open item ``macro_rejection``) is not settled by this split: every block
+is small against the whole, and the sum of the blocks' leaks is not the
+leak of all of them at once, since their phases differ.
+
 44. Macro floorplan with the OTAs turned
 ========================================
 
