@@ -28,14 +28,13 @@ the 100 kHz mode the hf input raises both OTAs' bias so that they settle in
 the shorter phases (section 4.4).
 
 Every figure below names the run that made it and says whether it comes from
-the transistors or from the real-number model. In the transistor runs of
-sections 5.2 and 5.3 every cell (reference, clock generator, both OTAs and
-the switched-capacitor network) is the netlist extracted from its drawn
-layout, and the wires between the cells are estimates in
-``benches/wires.inc``. The drawn macro (section 5.12) replaces those
-estimates, and the channel's benches now simulate its flat extraction.
-Records of earlier sections that were made before the cells were drawn say
-so.
+the transistors or from the real-number model. The channel's benches
+(ring-down, tone, channel, supply, current and the carrier modes' decks)
+simulate the flat extraction of the drawn macro, with the wiring between the
+cells, and the block benches (noise, stability, start-up, the model's block
+runs and each cell's own rows) the extracted netlist of each cell. Records
+made before the macro was drawn, with estimated wires between the extracted
+cells, or before the cells were drawn, say so.
 
 2. Features
 ===========
@@ -68,9 +67,9 @@ The channel is built from six subcircuits, one a file under ``spice/``.
                           |
     pd ----+---> sigzbp_ref ---- ib1, ib2, vcm ------------------------+
            |                                                           |
-    clk ---+---> sigzbp_clkgen -- p1 p1d p2 p2d and complements -------+----> smp
+    clk ---+---> sigzbp_clkgen -- p1 p1d p2 p2d and complements -------+----> smp (ADC clock)
                                                                        |
-    inp/inn --+-- k2 (unswitched) --> OTA1 + SC CMFB --[k5]--> OTA2 + SC CMFB --> outp/outn
+    inp/inn --+-- k2 (unswitched) --> OTA1 + SC CMFB --[k5]--> OTA2 + SC CMFB --> outp/outn --> 1 pF ADC load
               |                        ^                      ^                 |
               +-- k3 (unswitched) -----|----------------------+                 |
                                        +--- [k4 + k6], [k6 delayed] ------------+
@@ -99,13 +98,15 @@ The blocks are listed in the table below.
        gates and pd inverters
      - extracted layout (capacitance)
    * - sigzbp_biquad
-     - one sigzbp_scnet and two sigzbp_ota
-     - schematic
+     - one sigzbp_scnet and two sigzbp_ota, read by the design script
+     - not simulated
    * - sigzbp
-     - reference, clock generator and biquad
-     - schematic
+     - the macro: reference, clock generator, network and both OTAs with
+       the wiring between them
+     - extracted layout (capacitance), in every channel bench
 
-The top cell ``sigzbp`` has the ports below.
+The top cell ``sigzbp`` has the ports below. The LEF's pins are on the
+edge of the macro, each on the metal of its own wire (section 5.12).
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +179,7 @@ electrodes' DC offset (the filter has zero gain at DC). The benches drive it
 through 1 kOhm a side, and the channel bench adds a 50 mV electrode offset.
 The input is not sampled by a switch, but the filter is a sampled system, so
 a tone near 450 kHz (the clock rate less the carrier) aliases onto the carrier
-with nearly the passband gain (section 7). The electrode network or an RC
+with nearly the passband gain (sections 5.13 and 7). The electrode network or an RC
 ahead of the channel must attenuate such interference.
 
 4.4 Carrier modes
@@ -225,10 +226,12 @@ about 14 clock periods whatever the clock, so the output should be read from
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow process, high
 R and C) and ff_hot (1.98 V, 85 C, fast process, low R and C). The figures of
-sections 5.2 and 5.3 come from ``signoff run signoff/sigzbp.toml``, run by
-``.ci/run`` on a clean clone of commit af40339, unless a row names another
-run. Supply rejection takes four fixed-seed mismatch samples at each corner,
-and the table gives the worst.
+sections 5.2 to 5.4 come from ``signoff run signoff/sigzbp.toml`` on commit
+c0cefea, which ended SIGNOFF PASS, unless a row names another run. The
+channel's benches simulate the extracted macro, and the block benches
+(noise, stability, start-up and the model's block runs) each cell's own
+extraction. Supply rejection takes four fixed-seed mismatch samples at each
+corner, and the table gives the worst.
 
 5.2 Specification
 -----------------
@@ -247,39 +250,39 @@ limit. Every binding row is met.
      - Unit
    * - Carrier gain, sensor model to ADC load
      - 11.5 to 12.5
-     - 11.97
-     - 11.97
-     - 12.02
+     - 11.89
+     - 11.83
+     - 11.96
      - dB
    * - Centre frequency, ring-down fit
      - 48.5 to 51.5
-     - 50.02
-     - 49.84
      - 50.03
+     - 49.92
+     - 50.04
      - kHz
    * - Q, ring-down fit
      - 5 to 7
-     - 6.43
-     - 6.50
+     - 6.42
+     - 6.46
      - 6.43
      -
    * - Passband gain at 50 kHz
      - 11.5 to 12.5
-     - 11.98
-     - 12.00
-     - 12.03
+     - 11.90
+     - 11.84
+     - 11.97
      - dB
-   * - HD3 at 200 mVpp differential
+   * - HD3 at 200 mVpp differential, steady state
      - at most -55
-     - -73.5
-     - -73.0
-     - -71.6
+     - -79.7
+     - -76.8
+     - -92.0
      - dBc
    * - Supply rejection, 20 mV at 50 kHz, worst of 4 samples
      - at least 40 (stretch 55)
-     - 63.6
-     - 62.2
-     - 59.3
+     - 63.7
+     - 60.7
+     - 58.6
      - dB
    * - Input-referred noise, 40 to 60 kHz, estimate
      - at most 80 (stretch 50)
@@ -289,9 +292,9 @@ limit. Every binding row is met.
      - uVrms
    * - Supply current, clocks running
      - at most 250 at tt
-     - 208
-     - 145
-     - 311
+     - 209.7
+     - 146.4
+     - 312.5
      - uA
    * - OTA differential phase margin, worst configuration
      - at least 60
@@ -302,94 +305,78 @@ limit. Every binding row is met.
    * - OTA common-mode phase margin, worst configuration
      - at least 45
      - 91.0
-     - 89.7
+     - 89.6
      - 91.5
      - deg
    * - Reference current after ramp and after pd
      - at least 5
      - 10.25
      - 7.46
-     - 14.74
+     - 14.73
      - uA
    * - Model centre frequency against transistors
      - at most 1
-     - 0.007
-     - 0.326
+     - 0.002
+     - 0.170
      - 0.002
      - %
 
 The supply current at ss_cold and ff_hot comes from the 50 kHz tone runs of
-the same CI (section 5.4), because the row binds at tt alone. The noise
-figure
-is an estimate from the OTAs' .noise and the folded kT/C of every switched
-capacitor, because ngspice has no periodic noise analysis and its devices are
-silent in a transient. The noise stretch aim of 50 uVrms is missed at every
-corner. HD3, rejection and noise are lower than with the first drawn OTA
-(-80.9, -72.3 and -90.3 dBc, 64.4, 64.0 and 64.1 dB, 61.6, 55.6 and
-69.2 uVrms in the CI of commit eb685bf), the price of the standard-threshold
-PMOS sources that hold the OTA's gain at ff, 85 C and 1.62 V (design note 34).
+the same sign-off (section 5.4), because the row binds at tt alone. The
+noise figure is an estimate from the OTAs' .noise and the folded kT/C of
+every switched capacitor, because ngspice has no periodic noise analysis and
+its devices are silent in a transient. The noise stretch aim of 50 uVrms is
+missed at every corner. Every gain reads 0.15 to 0.25 dB lower than in the
+records made before commit ffe8056, which read the input at the switches'
+kick (design note 49).
 
-The HD3 row of the table was fitted from 20 us after pd falls, where the
-start-up ring's own distortion set it. The tone bench now reads HD3 from the
-steady state, the whole carrier cycles from five ring time constants after
-pd falls (design note 42). The table below gives that figure beside the old
-fit and a Hann-windowed FFT of the same samples, whose difference from the
-fit is the project's row hd3_agree (at most 2 dB). The records are those of
-``signoff sim signoff/outside/sigzbp_outside.toml tone --samples 0`` on the
-extracted leaves of commit 9db7678, read by the post script of commit
-d5cdf30.
+HD3 is fitted over the whole carrier cycles from five ring time constants
+after pd falls, with the start-up ring's frequency and Q held at the whole
+record's fit (design note 42), and the samples take their times from the
+clock's line (design note 50). The table below gives that figure beside a
+Hann-windowed FFT of the same samples, whose difference from the fit is the
+project's row hd3_agree (at most 2 dB), and the fit over the whole record
+from 20 us after pd falls, which the start-up ring sets.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Old fit (dBc)
-     - Steady state (dBc)
+     - Steady fit (dBc)
      - Hann FFT (dBc)
+     - Difference (dB)
+     - Whole record (dBc)
    * - tt
-     - -73.47
-     - -79.59
-     - -79.57
+     - -79.69
+     - -79.78
+     - -0.09
+     - -73.59
    * - ss_cold
-     - -73.03
-     - -70.51
-     - -70.50
+     - -76.76
+     - -76.78
+     - -0.02
+     - -79.67
    * - ff_hot
-     - -71.57
-     - -91.89
-     - -91.89
-   * - ff, -20 C, 1.98 V, low R and C
-     - -56.37
-     - -76.51
-     - -76.46
-   * - ff, 85 C, 1.62 V, low R and C
-     - -59.64
-     - -89.20
-     - -89.11
-   * - ff, 85 C, 1.62 V, high R and C
-     - -79.66
-     - -83.57
-     - -83.85
-   * - ss, 85 C, 1.62 V, high R and C
-     - -82.10
-     - -83.32
-     - -83.38
-   * - ss, -20 C, 1.62 V, low R and C
-     - -80.00
-     - -80.55
-     - -80.49
-   * - ss, -20 C, 1.98 V, high R and C
-     - -75.17
-     - -72.83
-     - -72.82
+     - -91.96
+     - -92.38
+     - -0.43
+     - -72.78
 
-The last three rows come from runs of commits 4baf15f and 818fd16 (design
-note 42). ss_cold is now the worst corner, 15.5 dB inside the limit.
+The crossings of section 5.6 give the same comparison at seven more
+corners. ss_cold is the worst corner, 21.8 dB inside the limit.
 
 5.3 Rows of the project
 -----------------------
 
-The project adds the rows below, each with its own reason.
+The project adds the rows below, each with its own reason. The channel's
+rows come from the same sign-off as section 5.2, and the cells' rows from
+``signoff run`` on each cell's configuration on the same tree (the OTA's
+gain on commit 5dc45ad, with the drawn reference biasing it; the
+reference's on commit 0011408; the clock generator's on commit d02902d, its
+phase lines loaded by the macro's extracted wiring; the network's in the
+clean-clone CI of commit af40339, whose network is unchanged). Each cell's
+configuration also requires zero DRC errors in KLayout and Magic and an
+LVS match in netgen, and all four end SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -404,13 +391,25 @@ The project adds the rows below, each with its own reason.
      - at most 20
      - 10.25
      - 7.46
-     - 14.74
+     - 14.73
      - uA
-   * - OTA DC gain at vcm +-0.2 V of output, drawn OTA alone
+   * - HD3, steady fit against Hann FFT
+     - -2 to 2
+     - -0.09
+     - -0.02
+     - -0.43
+     - dB
+   * - OTA DC gain at vcm +-0.2 V of output, hf low
      - at least 66
      - 76.8
      - 75.2
      - 77.6
+     - dB
+   * - OTA DC gain at vcm +-0.2 V of output, hf high
+     - at least 66
+     - 77.0
+     - 76.1
+     - 77.5
      - dB
    * - OTA DC gain at vcm, model's block run
      - at least 66
@@ -434,74 +433,75 @@ The project adds the rows below, each with its own reason.
      - 5 to 20
      - 10.25
      - 7.46
-     - 14.74
+     - 14.73
      - uA
    * - Clock generator's smallest gap, 500 kHz and 1 MHz
      - 5 to 25
-     - 8.26
-     - 12.79
-     - 6.50
+     - 8.86
+     - 13.68
+     - 7.00
      - ns
    * - Clock generator's largest delay, 500 kHz and 1 MHz
      - at most 25
-     - 4.59
-     - 8.62
-     - 3.09
+     - 4.15
+     - 7.97
+     - 2.77
      - ns
    * - 5 kHz carrier: centre frequency
      - 4.85 to 5.15
-     - 5.002
-     - 5.001
      - 5.003
+     - 5.002
+     - 5.004
      - kHz
    * - 5 kHz carrier: Q
      - 5 to 7
-     - 6.43
+     - 6.42
      - 6.42
      - 6.43
      -
    * - 5 kHz carrier: passband gain
      - 11.5 to 12.5
-     - 12.07
-     - 12.03
-     - 12.09
+     - 12.05
+     - 12.01
+     - 12.08
      - dB
    * - 100 kHz carrier: centre frequency
      - 97 to 103
      - 99.83
      - 98.74
-     - 100.02
+     - 100.03
      - kHz
    * - 100 kHz carrier: Q
      - 5 to 7
+     - 6.47
+     - 6.68
+     - 6.43
+     -
+   * - 100 kHz carrier: Q of the tone's fitted ring
+     - at most 6.86
      - 6.46
-     - 6.70
-     - 6.44
+     - 6.79
+     - 6.41
      -
    * - 100 kHz carrier: passband gain
      - 11.5 to 12.5
-     - 12.12
-     - 11.96
-     - 12.22
+     - 11.80
+     - 11.83
+     - 11.85
      - dB
    * - 100 kHz carrier: supply current, hf high
      - at most 350
-     - 255.7
-     - 222.2
-     - 329.6
+     - 257.5
+     - 224.4
+     - 331.6
      - uA
 
 The OTA's own row also holds at its fourth locked corner, ff_hot_lowv (ff,
-85 C, 1.62 V), at 71.0 dB. The drawn cells' rows are judged by
-``signoff run`` on their own configurations (sections 5.9 and 5.10), each of
-which also requires zero DRC errors in KLayout and Magic and an LVS match in
-netgen, and all four end SIGNOFF PASS. In that CI the channel's
-configuration ended SIGNOFF OPEN, because the supply current with hf high
-missed 350 uA at ff_hot. The four 100 kHz rows above come instead from ``signoff sim`` of
-commit 55f1917 on the same extracted leaves, after the clock stretch and
-the fading hf top-up of design notes 39 and 40, and meet every limit. A whole
-``signoff run`` of that commit has not been made. The mode rows run on the
-same extracted channel as the specification's rows.
+85 C, 1.62 V), at 70.7 dB with hf low and 70.3 dB with hf high. The row of
+the tone's fitted ring at 100 kHz was added after the sign-off of commit
+c0cefea, from whose records its figures are read; it keeps Q 2% from its
+limit of 7 as the plan asks, and misses at ss, 85 C, 1.62 V (section 5.6).
+The mode rows run on the same extracted macro as the specification's rows.
 
 The model's gain row catches a bias slip that costs the OTA its gain
 while the channel's rows still hold (section 8).
@@ -511,35 +511,41 @@ while the channel's rows still hold (section 8).
 
 The supply current of the whole channel is given below. The current bench
 runs the clocks, then raises pd, and the tone benches read the current over
-their last 40 periods with the carrier at the input (clean-clone CI of commit
-af40339). The 100 kHz column comes from ``signoff sim`` of commit 55f1917,
-where hf high adds a top-up that fades where the reference is already high,
-so every corner and crossing stays under 330 uA (design note 40). At tt the
-50 kHz current of that commit is 208.65 uA and its power-down current
-5.7 nA.
+their last 40 periods with the carrier at the input. With hf high a top-up
+that fades where the reference is already high is added to each OTA's bias
+(design note 40).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - 50 kHz carrier, clocks running
+     - 5 kHz carrier
+     - 50 kHz carrier
      - 100 kHz carrier, hf high
-     - Power-down
+     - Power-down, hf low
    * - tt
-     - 208.3 uA
-     - 255.7 uA
+     - 206.1 uA
+     - 209.7 uA
+     - 257.5 uA
      - 5.9 nA
    * - ss_cold
-     - 145.0 uA
-     - 222.2 uA
+     - 143.3 uA
+     - 146.4 uA
+     - 224.4 uA
      - 0.40 nA (commit 155e331)
    * - ff_hot
-     - 310.8 uA
-     - 329.6 uA
+     - 307.8 uA
+     - 312.5 uA
+     - 331.6 uA
      - 964 nA (commit 155e331)
 
 Power-down current is leakage. At ff_hot it is close to 1 uA, almost all of
-it in the wide low-threshold devices of the OTAs and the reference.
+it in the wide low-threshold devices of the OTAs and the reference. With hf
+held high in power-down the top-up's generator is off and its mirrors leak
+into the bias lines, which raises it to 8.6 nA at tt and 1029 nA at ff_hot
+(design review HW8), so hf should be low in power-down. The current with hf
+high is over the 330 uA that would keep the demodulator's 20 uA at ff_hot
+by 1.6 uA (open item ``hf_current_iq``).
 
 5.5 Mismatch
 ------------
@@ -771,9 +777,10 @@ idd_hf covers.
 
 The model bench simulates the OTA alone for its DC gain, transconductance,
 slew current and input and output capacitance, measures every branch of the
-extracted network with its phases held, runs a transistor ring-down, and runs
-the model's ring-down on the same clock edges. The figures below come from
-the model bench of the sign-off run of section 5.2.
+extracted network with its phases held, runs a transistor ring-down on the
+extracted macro, and runs the model's ring-down on the same clock edges.
+The figures below come from the model bench of the sign-off run of section
+5.2.
 
 .. list-table::
    :header-rows: 1
@@ -783,24 +790,24 @@ the model bench of the sign-off run of section 5.2.
      - ss_cold
      - ff_hot
    * - fo, transistors (kHz)
-     - 50.017
-     - 49.837
+     - 50.020
+     - 49.918
      - 50.032
    * - fo, model (kHz)
      - 50.020
-     - 50.000
+     - 50.002
      - 50.031
    * - fo error (%)
-     - 0.007
-     - 0.326
+     - 0.002
+     - 0.170
      - 0.002
    * - Q, transistors
-     - 6.427
-     - 6.499
+     - 6.426
+     - 6.460
      - 6.428
    * - Q, model
      - 6.423
-     - 6.430
+     - 6.425
      - 6.426
    * - OTA DC gain at vcm (dB)
      - 77.3
@@ -813,29 +820,30 @@ the model bench of the sign-off run of section 5.2.
    * - OTA transconductance, one side (uS)
      - 334.8
      - 266.7
-     - 426.8
+     - 426.5
    * - OTA slew current, one side (uA)
      - 14.9
      - 10.5
-     - 22.1
+     - 22.0
    * - OTA input capacitance, one side (fF)
      - 1538
      - 1553
      - 1532
    * - OTA output capacitance, one side (fF)
-     - 425
+     - 424
      - 463
      - 390
 
-At ss_cold the transistors ring 0.33% lower than the model. The model's
+At ss_cold the transistors ring 0.17% lower than the model. The model's
 single-pole settling leaves out the transmission gates' resistance, which is
 highest at ss_cold.
 
 5.8 Area
 --------
 
-The table below gives the bounding box of each drawn cell, as its layout
-script reports it in the clean-clone CI of commit af40339.
+The table below gives the bounding box of each drawn cell and of the macro,
+as the layout scripts report them on commit c0cefea; the macro's is its
+LEF's size.
 
 .. list-table::
    :header-rows: 1
@@ -845,29 +853,42 @@ script reports it in the clean-clone CI of commit af40339.
      - Area (um2)
      - Plan (um2)
    * - sigzbp_ref
-     - 91.4 x 103.2
-     - 9 428
-     - 8 000
+     - 93.0 x 127.3
+     - 11 839
+     - 9 000
    * - sigzbp_clkgen
-     - 77.7 x 32.7
-     - 2 543
+     - 89.9 x 35.6
+     - 3 202
      - 3 000
    * - sigzbp_ota, each of two
      - 101.8 x 205.1
      - 20 876
-     - 19 000
+     - 21 000
    * - sigzbp_scnet
      - 438.0 x 397.6
      - 174 160
      - 130 000
+   * - Leaves together
+     -
+     - 230 953
+     -
+   * - sigzbp, the macro
+     - 928.58 x 445.2
+     - 413 404
+     - 320 000
 
 The network holds 884 units of 7 x 7 um at a pitch of 8.48 um, the ring of
 dummies around each half and the columns' own dummies, and two switch blocks
 a half with their tracks. It is over its budget because columns of unequal
 length leave dummies beside them and the switch blocks and channels take 36%
-of the height (open item ``scnet_area``). The leaves add up to 0.228 mm2
-before the macro's wiring, and the drawn macro is 0.413 mm2 (section 5.12).
-Area does not bind.
+of the height (open item ``scnet_area``). The reference grew from
+91.4 x 103.2 um with the hf top-up's generator and its poly resistor
+(design note 40), and the clock generator from 77.7 x 32.7 um with the
+stretch of phase 1 (design note 39). The macro is 0.413 mm2 against the
+plan's 0.32 mm2, because each OTA is turned a quarter so that both its
+inputs face the network, which makes it 205.1 um wide, and the network is
+placed as drawn (open item ``macro_area``, design note 44). Area does not
+bind.
 
 5.9 Switched-capacitor network
 ------------------------------
@@ -951,8 +972,8 @@ four poly segments above the dummies by a follower, less a share of the
 reference, has a row of its own, and the cell is 93.0 x 127.3 um. Its own
 configuration runs the start-up bench on the extracted reference alone (a
 1 ms supply ramp from 0 V, a pd pulse, then hf raised). The table below
-gives its figures from ``signoff sim signoff/sigzbp_ref.toml startup``,
-extracted layout, on commit 4ea06b6 and, with hf high, on commit 55f1917.
+gives its figures from ``signoff run signoff/sigzbp_ref.toml``, extracted
+layout, on commit 0011408.
 
 .. list-table::
    :header-rows: 1
@@ -966,7 +987,7 @@ extracted layout, on commit 4ea06b6 and, with hf high, on commit 55f1917.
      - 5 to 20
      - 10.25
      - 7.46
-     - 14.74
+     - 14.73
    * - Output current with hf high (uA)
      - none
      - 12.57
@@ -991,10 +1012,11 @@ capacitor delays the falling edge of clk, so phase 1 is longer than phase 2
 by about 60 ns at tt, 90 ns at ss_cold and 45 ns at ff_hot (design note
 39), and the cell is 89.9 x 35.6 um. Its own configuration drives it at
 500 kHz and 1 MHz, each phase line loaded by the gates of the extracted
-network's and OTAs' switches on it (112 to 203 fF,
-``benches/clkgen_loads.inc``) and 60 fF of wire. The table below gives its
-figures from ``signoff run signoff/sigzbp_clkgen.toml`` on commit 55f1917,
-extracted layout, worst of both clocks.
+network's and OTAs' switches on it (112 to 205 fF) and the wiring that
+the macro's extraction adds to it (41 to 336 fF), both in
+``benches/clkgen_loads.inc``. The table below gives its figures from
+``signoff run signoff/sigzbp_clkgen.toml`` on commit d02902d, extracted
+layout, worst of both clocks.
 
 .. list-table::
    :header-rows: 1
@@ -1006,34 +1028,33 @@ extracted layout, worst of both clocks.
      - ff_hot
    * - Smallest non-overlap gap (ns)
      - 5 to 25
-     - 8.48
-     - 13.12
-     - 6.71
+     - 8.86
+     - 13.68
+     - 7.00
    * - Delay of the delayed phases (ns)
      - at most 25
-     - 4.56
-     - 8.61
-     - 3.08
+     - 4.15
+     - 7.97
+     - 2.77
    * - Skew of a phase and its complement (ns)
      - none
-     - 0.28
-     - 0.40
-     - 0.16
+     - 0.29
+     - 0.42
+     - 0.18
    * - smp lead on phase 2 (ns)
      - none
-     - 12.4
-     - 18.9
-     - 9.9
+     - 13.0
+     - 19.7
+     - 10.3
    * - Supply current at 500 kHz / 1 MHz (uA)
      - none
-     - 2.9 / 5.8
-     - 2.4 / 4.8
-     - 4.9 / 8.9
+     - 3.7 / 7.5
+     - 3.2 / 6.3
+     - 5.9 / 10.8
 
-At ff, -20 C and 1.98 V, where its gap-setting nfets are fastest, the gap was
-5.24 ns and the delay 2.88 ns before the stretch (``make crossings`` corner
-ff_cold_highv, clock generator alone), which has not been rerun since. The delay misses the plan's 3 ns at tt and ss_cold,
-which stands in the open items.
+The delay misses the plan's 3 ns at tt and ss_cold, which stands in the
+open items. The crossings of section 5.6 run the same bench at seven more
+corners.
 
 .. image:: sigzbp_ref_layout.png
    :alt: sigzbp_ref, drawn layout
@@ -1108,47 +1129,137 @@ side of it, each turned so that its axis lies on the network's axis, and the
 clock generator and the reference above and below OTA1 (design note 44).
 Phases, bias, vcm, pd and supplies run down the channel between OTA1 and the
 network on met4 over a met3 ground, as far past the axis on one side as on
-the other, and seven of them cross over the network to OTA2. The summing
-node wires are straight and of equal length on both halves. A vdd ring and
-a vss ring on met3 and met4 surround the macro, and vss alone taps the
-substrate. The macro uses met1 to met4, and its LEF, written by Magic from
-the GDS, blocks met5 over the whole outline.
+the other, and seven of them cross over the network to OTA2. Each summing
+node leaves the network on met2, climbs to met4 on a lane beside its OTA's
+input column and drops onto it, the same on both halves (design note 48).
+A vdd ring and a vss ring on met3 and met4 surround the macro, and vss alone
+taps the substrate. The macro uses met1 to met4.
 
-The table below gives the macro's figures, from ``signoff run
-signoff/sigzbp_macro.toml`` on commit 7eb7b34 (extracted macro, the same
-figures as on commit 0e80ff8).
+The LEF, ``build/lef/sigzbp.lef``, is written by Magic from the GDS
+(``layout/sigzbp_lef.tcl``). It is 928.58 x 445.2 um with its origin at the
+lower left corner. It blocks li1 and met1 to met4 inside the outline and
+met5 over the whole of it, so nothing of the chip's is routed over the
+channel. Its pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction, use
+     - Layer
+     - Edge
+   * - vdd
+     - inout, power
+     - met4
+     - left, the ring's full height
+   * - vss
+     - inout, ground
+     - met4
+     - top
+   * - inp, inn
+     - input, signal
+     - met2
+     - left
+   * - outp, outn
+     - output, signal
+     - met2
+     - right
+   * - clk, smp
+     - input and output, signal
+     - met4
+     - top
+   * - pd, hf
+     - input, signal
+     - met4
+     - bottom
+
+The macro's own configuration, ``signoff/sigzbp_macro.toml``, runs DRC in
+KLayout and Magic, LVS in netgen, the LEF check, the comparison of the
+committed wiring table with one built from this layout, a 60-period
+ring-down on the extraction (row macro_fo, 48.5 to 51.5 kHz) and a planted
+fault that crosses OTA1's summing-node wires, which LVS refuses. It ends
+SIGNOFF PASS on commit c0cefea. Every other row runs on the same extracted
+macro in the channel's configuration (section 5.2).
+
+The wiring table ``python/sigzbp/macro_extracted.txt`` (``make
+macro_extracted``) holds each net's capacitance in the macro against its
+leaves' own, and each phase line's coupling to the summing nodes. The
+design script takes the summing nodes' wiring from it and the clock
+generator's bench its phase lines' wiring. Its figures are given below
+against the plan's budgets (section 5.3 of the plan).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Size
-     - 928.2 x 444.8 um, 0.413 mm2
-   * - Pins
-     - vdd (ring, left edge), vss (top edge), clk and smp (top edge), pd
-       and hf (bottom edge), inp and inn (left edge), outp and outn (right
-       edge)
-   * - Ring-down fo, 60 periods (row macro_fo, 48.5 to 51.5 kHz)
-     - 50.029, 49.847 and 50.047 kHz at tt, ss_cold and ff_hot
+     - Budget
+   * - Wiring that the macro adds to s1p, s1n, s2p, s2n
+     - 16.4, 16.3, 15.9, 15.8 fF
+     - in the design script
+   * - Wiring that the macro adds to the phase lines
+     - 41 to 336 fF (p2_b the most)
+     - in the clock generator's bench
    * - Largest phase coupling into a summing node
-     - 0.716 fF (p1_b into s1p), halves within 0.3%
-
-Every locked row and every row of the project's own is met on the
-extracted macro except idd_hf, which stays open (532.5 uA at ff_hot), in
-the fault-free baseline of ``signoff run signoff/sigzbp.toml --only
-faults`` on commit 0e80ff8 (extracted macro for the channel's benches,
-extracted leaves for the block benches). The worst figures are carrier gain
-11.97 dB, fo 49.85 to 50.05 kHz, Q 6.50, gain 12.03 dB, HD3 -71.1 dBc,
-rejection 55.5 dB, noise 75.0 uVrms, supply current 209.3 uA, phase margins
-75.4 and 89.7 deg, reference current 7.46 uA and model error 0.315%. The
-rejection is 3.8 dB lower than with the estimated wires (open item
-``macro_rejection``).
+     - 0.718 fF (p1_b into s1n)
+     - 2 fF
+   * - p and n halves of the phase coupling
+     - within 3 aF
+     - 10% or 0.1 fF
+   * - Largest coupling of any other net that the macro adds
+     - 1.66 fF (a plate of OTA1's CMFB capacitor into s1n)
+     - 2 fF
+   * - p and n halves of the other nets' coupling
+     - within 0.098 fF (OTA1's replica fold)
+     - 10% or 0.1 fF
 
 The drawn macro is shown below (``make layout`` from the GDS).
 
 .. image:: sigzbp_layout.png
    :alt: sigzbp, drawn layout
+
+5.13 Alias response
+-------------------
+
+The input reaches the integrators through unswitched capacitors, but the
+filter is a sampled system, so a tone near a multiple of fs folds onto the
+carrier. ``make alias`` drives the extracted macro with 20 mVpp tones at
+fs - fo, fs + fo, 2 fs - fo and 2 fs + fo and fits the ADC's samples at
+the carrier. The table below gives the gain with which each lands on the
+carrier, from ``signoff sim signoff/outside/sigzbp_outside.toml alias
+--corner tt,ss_cold,ff_hot --samples 0 --at fin=450e3,550e3,950e3,1050e3``
+on commit c0cefea.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - tt (dB)
+     - ss_cold (dB)
+     - ff_hot (dB)
+   * - 450 kHz (fs - fo)
+     - 9.9
+     - 8.8
+     - 10.6
+   * - 550 kHz (fs + fo)
+     - 12.9
+     - 12.9
+     - 12.8
+   * - 950 kHz (2 fs - fo)
+     - 14.2
+     - 14.1
+     - 13.9
+   * - 1050 kHz (2 fs + fo)
+     - 8.7
+     - 8.5
+     - 9.4
+
+Every image reaches the carrier with 8.5 to 14.2 dB of gain, as much as
+the carrier's own 12 dB, so the channel gives no rejection of its own at
+these frequencies. Interference within the carrier's bandwidth of any
+multiple of 500 kHz must be filtered ahead of the input, by the electrode
+network or an RC. A first-order RC with its corner at 100 kHz takes 13.3 dB
+off the 450 kHz image and costs 0.97 dB at the carrier.
 
 6. Typical characteristics
 ==========================
@@ -1356,16 +1467,16 @@ channel rebuild the macro as well as their leaf.
 ======================
 
 - Noise is an estimate from .noise and folded kT/C, not a measurement.
-- The macro is drawn and its extraction replaces the estimated wires in the
-  channel's benches. The figures of sections 5.2 and 5.3 still come from the
-  estimated wires, and section 5.12 gives the macro's.
+- Every channel bench simulates the extracted macro. The mismatch records
+  of section 5.5, the carrier modes' records of section 5.11 and the plots
+  of section 6 say which circuit they were made on.
 - The 5 kHz and 100 kHz modes have fo, Q, gain and current rows on the
   transistors. Their HD3, rejection and offset are records of ``make modes``,
   and the real-number model runs at 500 kHz only.
 - The channel has no synthesised logic, so there is no logic bench or
   place-and-route flow.
-- The supply tone is applied at 50 kHz alone. Other ripple frequencies, and
-  the 450 kHz alias, are not run on transistors.
+- The supply tone is applied at 50 kHz alone. Other ripple frequencies are
+  not run on transistors.
 - Parasitics are extracted as capacitance only. The extracted network draws
   the mismatch of every unit on its own.
 - Antennas, ESD and voltages across devices are not checked.

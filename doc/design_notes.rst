@@ -1942,10 +1942,12 @@ to 22 uV at ss_cold). The review measured 52 to 72 uV for the OTAs and 1.4
 to 5.2 uV for the clock generator at ff_hot on the drawn leaves. The
 mismatch samples move each OTA's leak by a factor of three, because the leak
 is the difference of two halves. The macro's own wiring adds about 2 uV.
-Which wire of the macro lowered the worst rejection from 59.3 to 55.5 dB
-(open item ``macro_rejection``) is not settled by this split: every block
-is small against the whole, and the sum of the blocks' leaks is not the
-leak of all of them at once, since their phases differ.
+The first sign-off of the macro read a worst rejection of 55.5 dB (ff_hot,
+sample 4, commit 0e80ff8) against 59.3 dB with estimated wires. With the
+summing nodes on their lanes (note 48) and the input and the sample times
+read as notes 49 and 50 describe, the sign-off of commit c0cefea reads
+58.6 dB at worst (ff_hot, sample 1), so no block or wire stands out, and
+which of those changes moved the figure was not separated.
 
 44. Macro floorplan with the OTAs turned
 ========================================

@@ -626,7 +626,12 @@ covers it.
        macro's extraction and block decks the leaves'; every circuit fault
        rebuilds the macro too; the datasheet says which rows come from
        which.
-     - @MR2RUN@
+     - ``signoff run signoff/sigzbp.toml`` on commit c0cefea: the model
+       rows ran (model_fo 0.170% and model_ota_gain 75.5 dB at worst), the
+       cells.spice of each noise and stability run holds the extracted OTA
+       and reference, and of each channel run the extracted macro, and both
+       circuit faults are caught (k2_into_output_integrator: function_tt
+       13.58 dB; cascode_diode_short: model_ota_gain 61.5 dB at ff_hot).
    * - MR3
      - minor
      - A record long enough to leave the ring out of HD3, and a tone row in
