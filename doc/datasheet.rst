@@ -39,22 +39,21 @@ cells, or before the cells were drawn, say so.
 2. Features
 ===========
 
-- Centre frequency 49.84 to 50.03 kHz and ring-down Q 6.43 to 6.50 over
-  process, 1.62 to 1.98 V and -20 to 85 C, untrimmed
-- Passband gain 11.98 to 12.03 dB at 50 kHz
-- Supply rejection of 59.3 dB or more for a 20 mV, 50 kHz supply tone, worst
+- Centre frequency 49.92 to 50.04 kHz and ring-down Q 6.42 to 6.46 over
+  process, 1.62 to 1.98 V and -20 to 85 C, untrimmed, on the extracted macro
+- Passband gain 11.84 to 11.97 dB at 50 kHz
+- Supply rejection of 58.6 dB or more for a 20 mV, 50 kHz supply tone, worst
   over corners and four mismatch samples at each
-- HD3 of -70.5 dBc or better at 200 mVpp differential input, in the steady
-  state (section 5.2)
-- 208 uA at 1.8 V and 27 C, 5.9 nA in power-down
+- HD3 of -76.8 dBc or better at 200 mVpp differential input, in the steady
+  state
+- 209.7 uA at 1.8 V and 27 C, 5.9 nA in power-down
 - Input-referred noise of 75.0 uVrms or less over 40 to 60 kHz (estimate)
 - 5 kHz and 100 kHz carrier modes on the same circuit, clocked at 50 kHz and
-  1 MHz, with fo, Q and gain held at every corner
-- Every cell drawn and extracted in every channel run: reference 9428 um2,
-  clock generator 2543 um2, two OTAs of 20876 um2, switched-capacitor
-  network 0.174 mm2
+  1 MHz, with fo, Q and gain held at every corner and crossing
+- One drawn macro of 928.58 x 445.2 um (0.413 mm2) on met1 to met4, with its
+  LEF blocking met5 over the whole outline
 - Real-number SystemVerilog model (``sv/sigzbp_model.sv``) whose centre
-  frequency agrees with the transistors within 0.33% at every corner
+  frequency agrees with the transistors within 0.17% at every corner
 
 3. Block diagram and ports
 ==========================
@@ -154,10 +153,14 @@ not depend on the signal. Both integrators take charge in phase 1, which
 follows clk high.
 
 The output is valid at the end of phase 1. smp is high in phase 1, and the
-ADC must sample ``outp - outn`` on the falling edge of smp. That edge leads
-the rise of phase 2 by 7.7 ns or more, the least at ff, -20 C and 1.98 V
-(drawn clock generator, section 5.10). Each output may carry a 1 pF sampling capacitor, which the
-benches connect through a transmission gate while smp is high.
+ADC must sample ``outp - outn`` on the falling edge of smp. Phase 1 outlasts
+clk high, because the clock generator delays the falling edge of clk by 45
+to 90 ns to give the integrating phase more of the period (design note 39),
+so smp falls 52 to 131 ns after clk over the corners and crossings (design
+review section 11). The edge leads the rise of phase 2 by 8.3 ns or more,
+the least at ff, -20 C and 1.98 V (drawn clock generator, sections 5.6 and
+5.10). Each output may carry a 1 pF sampling capacitor, which the benches
+connect through a transmission gate while smp is high.
 
 4.2 Power-down and start
 ------------------------
@@ -551,9 +554,9 @@ by 1.6 uA (open item ``hf_current_iq``).
 ------------
 
 ``make mismatch`` ran 16 fixed-seed samples of the supply bench at ss_cold and
-8 samples of the ringdown and tone benches at tt, on the circuits of commit
-6a621e9, which the later commits leave unchanged. Every sample meets every
-row. The table below gives the spread.
+8 samples of the ringdown and tone benches at tt on the extracted macro of
+commit c4285f4, whose circuit is that of the sign-off. Every sample meets
+every row. The table below gives the spread.
 
 .. list-table::
    :header-rows: 1
@@ -566,211 +569,281 @@ row. The table below gives the spread.
      - Highest
    * - Supply rejection at ss_cold (dB)
      - 16
-     - 63.25
-     - 67.10
-     - 2.97
-     - 74.70
+     - 57.18
+     - 63.91
+     - 2.62
+     - 67.61
    * - fo at tt (kHz)
      - 8
-     - 49.98
-     - 50.05
-     - 0.040
-     - 50.11
+     - 50.024
+     - 50.028
+     - 0.002
+     - 50.030
    * - Q at tt
      - 8
-     - 6.411
      - 6.423
-     - 0.006
-     - 6.430
+     - 6.424
+     - 0.001
+     - 6.426
    * - Passband gain at tt (dB)
      - 8
-     - 11.97
-     - 11.98
-     - 0.009
-     - 12.00
-   * - HD3 at tt (dBc)
+     - 11.88
+     - 11.90
+     - 0.007
+     - 11.91
+   * - HD3 at tt, steady state (dBc)
      - 8
-     - -82.26
-     - -80.51
-     - 0.81
-     - -79.67
+     - -80.17
+     - -79.81
+     - 0.24
+     - -79.52
 
-The units of one capacitor branch share a single mismatch draw in the
-capacitor file, so the record covers the transistors and each branch's ratio
-as a whole, not the spread between units.
+The extracted macro draws the mismatch of every capacitor unit on its own,
+so the ratios average over the units, and fo and Q spread far less than in
+the earlier record on the schematic network, where each branch took one
+draw (0.040 kHz and 0.006 for fo and Q). The lowest rejection, 57.18 dB, is
+2.2 dB above the stretch aim of 55 dB. At fs = 1 MHz and ss_cold two of four
+fixed-seed samples read the tone's fitted ring at Q 6.95 (design review
+HW4, open item ``q_100k_mismatch``).
 
 5.6 Crossings of the ranges
 ---------------------------
 
-``make crossings`` ran the startup, stability, clkgen and ringdown benches at
-the crossings that the ranges allow, on the circuits of commit 6a621e9. The
-table below gives the worst figure of each bench.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Reference (uA)
-     - vcm (V)
-     - Smallest gap (ns)
-     - smp lead (ns)
-     - pm (deg)
-     - cm pm (deg)
-     - fo (kHz)
-     - Q
-   * - ss, -20 C, 1.62 V, low R and C
-     - 11.40
-     - 0.842
-     - 8.16
-     - 13.0
-     - 80.6
-     - 87.9
-     - 50.02
-     - 6.42
-   * - ff, 85 C, 1.62 V, low R and C
-     - 14.52
-     - 0.868
-     - 6.31
-     - 10.3
-     - 78.0
-     - 91.7
-     - 49.91
-     - 6.34
-   * - ff, 85 C, 1.62 V, high R and C
-     - 9.61
-     - 0.791
-     - 7.70
-     - 12.6
-     - 79.4
-     - 90.1
-     - 50.00
-     - 6.42
-   * - ss, -20 C, 1.98 V, high R and C
-     - 7.46
-     - 0.785
-     - 6.35
-     - 10.3
-     - 81.8
-     - 89.8
-     - 49.98
-     - 6.44
-
-The crossings were run with the first drawn OTA, and the reference and
-clock generator as schematics. At ff, 85 C and 1.62 V with low R and C that
-OTA's gain at +-0.2 V of output fell to 41.1 dB. The OTA now reads 71.0 dB
-there (its locked corner ff_hot_lowv, section 5.3), and the crossings have
-not been run again on the drawn cells, except the clock generator at ff,
--20 C and 1.98 V (section 5.10).
-
-``make crossings`` now runs every bench that CI runs on the channel's rows
-(startup, stability, clkgen, ringdown, tone, noise, ringdown_100k and
-tone_100k, and supply on two mismatch samples) once at each crossing, and
-tables every row at every crossing in build/crossings/table.md and, as a
-list table, table.rst. The whole set waits for the drawn macro. Of the
-crossings, ss, 85 C, 1.62 V with high R and C has been run on the extracted
-leaves of commit 4baf15f (``make crossings CROSSINGS=ss_hot_lowv
-CROSSINGS_JOBS=2``), with the result below. The supply current with hf high
-misses the project's 350 uA there as well as at ff_hot, which the open item
-idd_hf covers.
+``make crossings`` ran every bench that CI runs (start-up, stability, clock
+generator, ring-down, tone, noise, the 100 kHz ring-down and tone, and the
+supply bench on two mismatch samples) and the OTA's gain bench with hf low
+and high once at each crossing of the ranges, on the extracted macro of
+commit c4285f4. The table below, written by the target, gives every row at
+every crossing, worst of the samples and of hf low and high. The crossings
+are ss_cold_lowrc (ss, -20 C, 1.62 V, low R and C), ss_hot_lowv (ss, 85 C,
+1.62 V, high R and C), ss_hot_lowv_lowrc (the same with low R and C),
+ff_hot_lowv_lowrc and ff_hot_lowv_highrc (ff, 85 C, 1.62 V), ss_cold_highv
+(ss, -20 C, 1.98 V, high R and C) and ff_cold_highv (ff, -20 C, 1.98 V, low
+R and C).
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - ss, 85 C, 1.62 V, high R and C
      - Unit
-     - Status
+     - ff_cold_highv
+     - ff_hot_lowv_highrc
+     - ff_hot_lowv_lowrc
+     - ss_cold_highv
+     - ss_cold_lowrc
+     - ss_hot_lowv
+     - ss_hot_lowv_lowrc
    * - fo
-     - 48.5 to 51.5
-     - 49.95
+     - >= 48.5 and <= 51.5
      - kHz
-     - met
+     - 50.04 pass
+     - 50 pass
+     - 50.04 pass
+     - 49.98 pass
+     - 50.03 pass
+     - 49.99 pass
+     - 50.04 pass
    * - fo_100k
-     - 97 to 103
-     - 99.14
+     - >= 97 and <= 103
      - kHz
-     - met
+     - 100.1 pass
+     - 98.86 pass
+     - 100 pass
+     - 99.6 pass
+     - 99.87 pass
+     - 98.21 pass
+     - 99.92 pass
    * - gain
-     - 11.5 to 12.5
-     - 11.98
+     - >= 11.5 and <= 12.5
      - dB
-     - met
+     - 11.94 pass
+     - 11.86 pass
+     - 11.92 pass
+     - 11.86 pass
+     - 11.88 pass
+     - 11.85 pass
+     - 11.9 pass
    * - gain_100k
-     - 11.5 to 12.5
-     - 12.15
+     - >= 11.5 and <= 12.5
      - dB
-     - met
+     - 11.87 pass
+     - 11.77 pass
+     - 11.79 pass
+     - 11.81 pass
+     - 11.8 pass
+     - 11.78 pass
+     - 11.77 pass
    * - hd3
-     - at most -55
-     - -83.32
+     - <= -55
      - dBc
-     - met
+     - -75.77 pass
+     - -88.21 pass
+     - -90.47 pass
+     - -74.96 pass
+     - -79.84 pass
+     - -84.21 pass
+     - -79.97 pass
    * - hd3_agree
-     - -2 to 2
-     - -0.0597
+     - >= -2 and <= 2
      - dB
-     - met
+     - 0.01884 pass
+     - -0.4302 pass
+     - -0.6167 pass
+     - 0.05456 pass
+     - -0.01872 pass
+     - -0.512 pass
+     - -0.456 pass
    * - idd_hf
-     - at most 350
-     - 352.8
+     - <= 350
      - uA
-     - missed
+     - 292.4 pass
+     - 225.8 pass
+     - 320.9 pass
+     - 236.1 pass
+     - 306.6 pass
+     - 234.4 pass
+     - 329.5 pass
    * - noise
-     - at most 80
-     - 71.92
+     - <= 80
      - uVrms
-     - met
+     - 61.92 pass
+     - 71.81 pass
+     - 74.83 pass
+     - 59.41 pass
+     - 61.7 pass
+     - 71.92 pass
+     - 74.79 pass
    * - noise_stretch (stretch)
-     - at most 50
-     - 71.92
+     - <= 50
      - uVrms
-     - missed
+     - 61.92 MISS
+     - 71.81 MISS
+     - 74.83 MISS
+     - 59.41 MISS
+     - 61.7 MISS
+     - 71.92 MISS
+     - 74.79 MISS
+   * - ota_gain_crossing
+     - >= 66
+     - dB
+     - 77.26 pass
+     - 75 pass
+     - 70.31 pass
+     - 76.34 pass
+     - 75.87 pass
+     - 74 pass
+     - 65.2 MISS
    * - q
-     - 5 to 7
-     - 6.454
+     - >= 5 and <= 7
      -
-     - met
+     - 6.425 pass
+     - 6.427 pass
+     - 6.421 pass
+     - 6.433 pass
+     - 6.425 pass
+     - 6.436 pass
+     - 6.421 pass
    * - q_100k
-     - 5 to 7
-     - 6.644
+     - >= 5 and <= 7
      -
-     - met
+     - 6.431 pass
+     - 6.62 pass
+     - 6.433 pass
+     - 6.499 pass
+     - 6.485 pass
+     - 6.75 pass
+     - 6.454 pass
    * - rejection
-     - at least 40
-     - 63.81
+     - >= 40
      - dB
-     - met
+     - 61.28 pass
+     - 64.82 pass
+     - 63.71 pass
+     - 64.1 pass
+     - 60.72 pass
+     - 63.84 pass
+     - 64.97 pass
    * - rejection_mismatch
-     - at least 55
-     - 63.81
+     - >= 55
      - dB
-     - met
+     - 61.28 pass
+     - 64.82 pass
+     - 63.71 pass
+     - 64.1 pass
+     - 60.72 pass
+     - 63.84 pass
+     - 64.97 pass
    * - rejection_stretch (stretch)
-     - at least 55
-     - 63.81
+     - >= 55
      - dB
-     - met
+     - 61.28 pass
+     - 64.82 pass
+     - 63.71 pass
+     - 64.1 pass
+     - 60.72 pass
+     - 63.84 pass
+     - 64.97 pass
+   * - ring_q_100k
+     - <= 6.86
+     -
+     - 6.418 pass
+     - 6.67 pass
+     - 6.425 pass
+     - 6.539 pass
+     - 6.458 pass
+     - 6.899 MISS
+     - 6.477 pass
    * - stability
-     - at least 60
-     - 78.18
+     - >= 60
      - deg
-     - met
+     - 78.12 pass
+     - 76.99 pass
+     - 75.19 pass
+     - 80.09 pass
+     - 78.88 pass
+     - 78.18 pass
+     - 76.41 pass
    * - stability_cm
-     - at least 45
-     - 89.95
+     - >= 45
      - deg
-     - met
+     - 91.28 pass
+     - 90.67 pass
+     - 91.58 pass
+     - 90.5 pass
+     - 89.35 pass
+     - 89.83 pass
+     - 91.61 pass
    * - startup
-     - at least 5
-     - 10.41
+     - >= 5
      - uA
-     - met
+     - 10.63 pass
+     - 9.695 pass
+     - 14.65 pass
+     - 7.505 pass
+     - 11.48 pass
+     - 10.41 pass
+     - 15.91 pass
    * - startup_ceiling
-     - at most 20
-     - 10.41
+     - <= 20
      - uA
-     - met
+     - 10.63 pass
+     - 9.695 pass
+     - 14.65 pass
+     - 7.505 pass
+     - 11.48 pass
+     - 10.41 pass
+     - 15.91 pass
+
+Every row of the specification holds at every crossing. Two rows of the
+project's own miss, each at one crossing, and stand in the open items: the
+tone's fitted ring at 100 kHz at ss_hot_lowv (Q 6.90 against 6.86, with its
+ring-down at 6.75, ``q_100k_ring_margin``) and the OTA's gain at +-0.2 V of
+output at ss_hot_lowv_lowrc (65.2 dB with hf high and 65.35 dB with hf low
+against 66 dB, ``ota_gain_hot_lowrc``). The clock generator's bench at the
+crossings reads its smallest gap at ff_cold_highv, 5.67 ns against 5 ns,
+with the smp lead 8.28 ns there, and its largest delay at ss_hot_lowv,
+7.29 ns against 25 ns.
 
 5.7 Model agreement
 -------------------
@@ -1065,12 +1138,13 @@ corners.
 5.11 Carrier modes
 ------------------
 
-The mode rows of section 5.3 run in CI. HD3 on 150-period tones, supply
-rejection on two fixed-seed mismatch samples and the 5 kHz mode's output
-offset at ff_hot on two samples are records of ``make modes`` on commit
-4ea06b6 (the clock generator's delay capacitors were halved after it, which
-moves the 100 kHz figures at ss_cold by a few hundredths of Q). The table
-below gives them, worst of the samples.
+The table below gives each mode at each corner on the extracted macro. fo,
+Q, gain and the supply current come from the sign-off run of section 5.2
+(ring-down and an 80-period tone at 100 kHz, a 150-period tone at 5 kHz,
+the 50 kHz figures from the channel's own benches). HD3 from the steady
+state and supply rejection on two fixed-seed mismatch samples, worst of the
+two, come from ``make modes`` on commit c4285f4, whose circuit is that of
+the sign-off (HD3 on 150-period tones).
 
 .. list-table::
    :header-rows: 1
@@ -1080,45 +1154,95 @@ below gives them, worst of the samples.
      - tt
      - ss_cold
      - ff_hot
-   * - HD3 at 200 mVpp (dBc)
+   * - fo (kHz)
      - 5 kHz
-     - -80.2
-     - -89.9
-     - -92.5
-   * - HD3 at 200 mVpp (dBc)
+     - 5.003
+     - 5.002
+     - 5.004
+   * - fo (kHz)
+     - 50 kHz
+     - 50.03
+     - 49.92
+     - 50.04
+   * - fo (kHz)
      - 100 kHz
-     - -76.4
-     - -59.7
-     - -71.3
+     - 99.83
+     - 98.74
+     - 100.03
+   * - Q, ring-down
+     - 5 kHz
+     - 6.42
+     - 6.42
+     - 6.43
+   * - Q, ring-down
+     - 50 kHz
+     - 6.42
+     - 6.46
+     - 6.43
+   * - Q, ring-down
+     - 100 kHz
+     - 6.47
+     - 6.68
+     - 6.43
+   * - Passband gain (dB)
+     - 5 kHz
+     - 12.05
+     - 12.01
+     - 12.08
+   * - Passband gain (dB)
+     - 50 kHz
+     - 11.90
+     - 11.84
+     - 11.97
+   * - Passband gain (dB)
+     - 100 kHz
+     - 11.80
+     - 11.83
+     - 11.85
+   * - Supply current (uA)
+     - 5 kHz
+     - 206.1
+     - 143.3
+     - 307.8
+   * - Supply current (uA)
+     - 50 kHz
+     - 209.7
+     - 146.4
+     - 312.5
+   * - Supply current, hf high (uA)
+     - 100 kHz
+     - 257.5
+     - 224.4
+     - 331.6
+   * - HD3 at 200 mVpp, steady state (dBc)
+     - 5 kHz
+     - -79.3
+     - -88.8
+     - -91.4
+   * - HD3 at 200 mVpp, steady state (dBc)
+     - 100 kHz
+     - -72.8
+     - -65.8
+     - -87.7
    * - Supply rejection, 20 mV (dB)
      - 5 kHz
-     - 63.6
-     - 62.6
-     - 63.5
+     - 63.2
+     - 62.2
+     - 63.1
    * - Supply rejection, 20 mV (dB)
      - 100 kHz
-     - 64.7
-     - 59.2
-     - 65.4
-   * - Differential output offset (mV)
-     - 5 kHz
-     - not run
-     - not run
-     - 0.95
+     - 63.8
+     - 59.1
+     - 65.1
 
-The HD3 figures above are the old fit from 20 us after pd falls. Read from
-the steady state (design note 42), the tone part of ``make modes`` on commit
-cf178c8 gives -79.3, -87.6 and -91.5 dBc at 5 kHz and -77.3, -58.6 and
--84.2 dBc at 100 kHz, at tt, ss_cold and ff_hot.
-
-Noise is the same in every mode, because kT/C and the folding of white
-noise do not depend on fs. The OTAs' settling at fs = 1 MHz is the limit
-of the 100 kHz mode at the slow corners. The table's 100 kHz records predate
-the clock stretch and the fading hf top-up of design notes 39 and 40 and have
-not been rerun. With them the tone runs at 80 periods read HD3 between -57.2
-and -78.9 dBc over the corners and crossings, lowest at ff, 85 C, 1.62 V and
-low RC, and the fitted ring's Q 6.83 at ss_cold against 7.24 before. The
-real-number model runs at 500 kHz only.
+With hf high the supply current at the crossings is 225.8 to 329.5 uA, the
+most at ss, 85 C, 1.62 V with low R and C (section 5.6). Noise is the same
+in every mode, because kT/C and the folding of white noise do not depend on
+fs. The OTAs' settling at fs = 1 MHz is the limit of the 100 kHz mode at the
+slow corners, where HD3 and rejection are lowest. The 5 kHz mode's differential output offset at ff_hot, where the off
+switches leak most in its 10 us phases, is 2.06 and 1.51 mV on two
+fixed-seed samples against the plan's 10 mV (``make modes``). The real-number
+model runs at 500 kHz only.
 
 5.12 Macro
 ----------
@@ -1228,7 +1352,7 @@ fs - fo, fs + fo, 2 fs - fo and 2 fs + fo and fits the ADC's samples at
 the carrier. The table below gives the gain with which each lands on the
 carrier, from ``signoff sim signoff/outside/sigzbp_outside.toml alias
 --corner tt,ss_cold,ff_hot --samples 0 --at fin=450e3,550e3,950e3,1050e3``
-on commit c0cefea.
+on commit c4285f4, whose circuit is that of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -1265,12 +1389,14 @@ off the 450 kHz image and costs 0.97 dB at the carrier.
 ==========================
 
 Each plot is made by a script under ``doc/plots/`` (``make plots``) from the
-run named in its title. ``make sweeps`` ran on commit 1fd2fcd, the sign-off
-run is that of commit 155e331, and ``make mismatch`` ran on the circuits of
-commit 6a621e9, all before the network was drawn.
+run named in its title. The ring-down and supply rejection plots come from
+the sign-off run of commit c0cefea and ``make mismatch`` on commit c4285f4,
+on the extracted macro. ``make sweeps`` ran on commit 1fd2fcd, before the
+network was drawn, and its plots have not been made again.
 
-The ring-down below shows the transistors' ADC samples at tt with the model's
-output on the same clock edges (model bench of ``make sweeps``).
+The ring-down below shows the transistors' ADC samples at tt on the
+extracted macro with the model's output on the same clock edges (model
+bench of the sign-off run).
 
 .. image:: sigzbp_ringdown.png
 
@@ -1290,9 +1416,9 @@ far below the transistors (section 7).
 
 .. image:: sigzbp_hd3.png
 
-Supply rejection over corners and mismatch samples (transistors) is shown
-below, from the sign-off run's four samples a corner and ``make mismatch``'s
-16 samples at ss_cold.
+Supply rejection over corners and mismatch samples (transistors, extracted
+macro) is shown below, from the sign-off run's four samples a corner and
+``make mismatch``'s 16 samples at ss_cold.
 
 .. image:: sigzbp_rejection.png
 
@@ -1484,50 +1610,48 @@ channel rebuild the macro as well as their leaf.
 10. Open items
 ==============
 
-The items below stand in ``signoff/pending``, which CI prints. One binds:
-the supply current with hf high at ff_hot, a row of the project's own, which
-keeps the channel's configuration at SIGNOFF OPEN. noise_stretch is a
-stretch row of the specification, which gates nothing, and the others are
-the project's own.
+The items below stand in ``signoff/pending``, which CI prints. None binds:
+every configuration ends SIGNOFF PASS. noise_stretch is a stretch row of the
+specification, which gates nothing, and the others are the project's own.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
-   * - idd_hf
-     - With hf high the channel takes 530.3 uA at ff_hot against 350 uA,
-       because the reference's current is 43% above typical there and every
-       raise multiplies it. ss_cold needs a raise of about 1.7 for Q (design
-       note 37).
-   * - hf_ota_gain
-     - With hf high the OTA's gain at +-0.2 V of output is 65.2 dB at ff_hot
-       and 56.2 dB at ff, 85 C, 1.62 V, for the same reason (design review
-       MC1).
-   * - accuracy_1mhz, hf_current_iq, model_modes
-     - The 100 kHz records have no accuracy run of their own, the plan's
-       demodulator does not fit under 350 uA with hf high, and the model runs
-       at 500 kHz only.
+   * - q_100k_ring_margin, q_100k_mismatch
+     - At ss, 85 C, 1.62 V the 100 kHz tone's fitted ring reads Q 6.90
+       against the plan's 6.86, and at ss_cold two of four mismatch samples
+       read 6.95; the row's limit of 7 holds (sections 5.5 and 5.6).
+   * - ota_gain_hot_lowrc
+     - The OTA's gain at +-0.2 V of output is 65.2 dB at ss, 85 C, 1.62 V
+       with low R and C against 66 dB (section 5.6).
+   * - hf_current_iq
+     - With hf high the channel takes 331.6 uA at ff_hot, which leaves the
+       plan's demodulator 18.4 of its 20 uA under 350 uA.
+   * - ref_schematic_topup
+     - The reference's schematic gives about twice the drawn top-up; every
+       bench takes the drawn reference.
+   * - model_modes, model_hd3
+     - The model runs at 500 kHz only, and reads HD3 far below the
+       transistors at ss_cold, where the distortion is made in the filter
+       (section 7).
    * - clkgen_delay
-     - The delayed phases lag by 4.6 ns at tt against the plan's 3 ns
-       (section 5.10).
+     - The delayed phases lag by 4.15 ns at tt and 7.97 ns at ss_cold
+       against the plan's 3 ns (section 5.10).
    * - noise_stretch
      - The noise estimate is 66.4, 59.0 and 75.0 uVrms at tt, ss_cold and
        ff_hot against the 50 uVrms stretch aim.
    * - cpu_budget
-     - A whole-channel transient costs 1.72 s of CPU a clock period alone on
-       the 2 GHz machine of CI, against the 1.0 s that the plan budgets
-       (tone bench at tt, design note 31).
+     - A clock period of the extracted macro takes 0.70 to 0.94 s of CPU at
+       500 kHz, within the 1.0 s budget, but 1.20 to 1.22 s at 1 MHz.
    * - supply_window, reset_runs
      - The supply record at ss_cold converges slowest, and a start from
        +-0.4 V on V1 or 10 mV of ripple read up to 1 dB lower (design notes
        32 and 33).
-   * - model_hd3
-     - The model reads HD3 far below the transistors at ss_cold, where the
-       distortion is made in the filter (section 7).
-   * - scnet_area, scnet_summing_wiring, macro_area, macro_rejection,
-       macro_ci, wires_estimate_readers
+   * - scnet_area, scnet_summing_wiring, macro_area
      - The network's area and summing-node wiring and the macro's area are
-       over their budgets, rejection on the macro is 3.8 dB lower than with
-       the estimated wires, CI has not run on the macro, and the design
-       script still reads the estimated wires.
+       over their budgets (sections 5.8 and 5.12).
+   * - macro_ci, ci_budget
+     - CI's wall time and CPU on the macro against 30 minutes and 150
+       CPU-minutes.

@@ -516,10 +516,13 @@ figures, the loop stability with hf high at four corners, or start-up.
        ``make accuracy`` holds the options at 500 kHz only.
      - The clock generator's delay capacitors halved (2 x 2 um), which
        shortens the delayed phases' lag at ss_cold from 12.3 to 8.6 ns and
-       gives each phase about 4 ns more. The accuracy of the 1 MHz records
-       is not checked yet (``accuracy_1mhz``).
-     - The q_100k row at ss_cold in CI. No reltol 1e-4 run at 1 MHz and no
-       mismatch sample at 1 MHz yet.
+       gives each phase about 4 ns more. The stretch of phase 1 and the hf
+       top-up later brought Q at ss_cold to 6.68 (design notes 39 and 40).
+       ``make accuracy_hf`` holds the 1 MHz records against the reference,
+       and the 100 kHz ring-down keeps the default trtol (design note 41).
+     - The q_100k row at every corner in CI; ``make accuracy_hf`` (design
+       note 41). Four mismatch samples at 1 MHz were run in the review of
+       section 11 (HW4).
    * - MC3
      - major
      - The plan's demodulator adds 20 uA with hf high, and the channel alone

@@ -59,8 +59,17 @@ def test_an_ac_run_reads_its_total_iterations():
 def test_every_analysis_prints_its_counters():
     text = cost.instrumented(CONTROL).splitlines()
     assert text.count("rusage all") == 2
-    assert text[text.index("tran 10n 200u 0 $&tmax") + 1] == "rusage all"
+    after = text.index("tran 10n 200u 0 $&tmax") + 1
+    assert text[after:after + 3] == [*cost.END_OF_RECORD, "rusage all"]
     assert text[-3:] == ["rusage all", ".endc", ".end"]
+
+
+def test_the_record_s_end_comes_from_the_log_when_printed():
+    log = "cost_end_s = 3.0e-04\nTransient iterations = 10\ncost_end_s = 1e-4\n"
+    assert cost.simulated_in_log(log) == pytest.approx(4e-4)
+    assert cost.simulated_in_log("Transient iterations = 10\n") is None
+    with pytest.raises(measure.MeasureError):
+        cost.simulated_in_log("cost_end_s = nan?\n")
 
 
 def test_a_batch_deck_gets_a_control_section_before_its_end():

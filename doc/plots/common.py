@@ -45,8 +45,12 @@ def maker(folder):
 
 
 def ota_netlist(run):
-    """Which OTA netlist a signoff run simulated, from the netlists it kept."""
+    """Which netlist a signoff run simulated, from the netlists it kept: the
+    extracted macro where the run kept one, else the OTA's view."""
     folder = Path(run) / "netlists"
+    macro = folder / "sigzbp.spice"
+    if macro.is_file() and "extracted" in macro.read_text().split("\n", 1)[0]:
+        return "extracted macro"
     extracted = folder / "sigzbp_ota.spice"
     if extracted.is_file() and "extracted" in extracted.read_text().split("\n", 1)[0]:
         return "extracted OTA"

@@ -62,8 +62,21 @@ def instrumented(text):
         elif word == ".endc":
             inside = False
         elif inside and ANALYSIS.match(line):
+            if word.startswith("tran"):
+                out += END_OF_RECORD
             out.append("rusage all")
     return "\n".join(out) + "\n"
+
+
+# A deck may give its stop time as a parameter ($&tstop), so the instrumented
+# copy prints where each transient ended.
+END_OF_RECORD = ["let cost_end = time[length(time) - 1]", "echo cost_end_s = $&cost_end"]
+
+
+def simulated_in_log(log):
+    """Seconds of transient that an instrumented run printed, or None if it printed none."""
+    ends = re.findall(r"^cost_end_s = (\S+)\s*$", log, flags=re.M)
+    return sum(spice_number(end) for end in ends) if ends else None
 
 
 def simulated_time(text):
@@ -138,8 +151,11 @@ def profile(deck):
         _, status, usage = os.wait4(process.pid, 0)
     if os.waitstatus_to_exitcode(status) != 0:
         raise measure.MeasureError(f"ngspice failed on {copy}")
-    found = counters(copy.with_suffix(".log").read_text(errors="replace"))
-    return Cost(str(deck), usage.ru_utime + usage.ru_stime, simulated_time(text), **found)
+    log = copy.with_suffix(".log").read_text(errors="replace")
+    found = counters(log)
+    simulated = simulated_in_log(log)
+    return Cost(str(deck), usage.ru_utime + usage.ru_stime,
+                simulated_time(text) if simulated is None else simulated, **found)
 
 
 def table(costs):

@@ -71,7 +71,7 @@ The top cell `sigzbp` (spice/sigzbp.spice) has the ports below.
 | inp, inn | input | carrier from the sensing electrodes, any common mode within the supply |
 | outp, outn | output | filtered carrier for a 1 pF sampling load on each side |
 | clk | input | fs = 10 fo: 500 kHz for the 50 kHz carrier, 50 kHz and 1 MHz in the other modes, 50% duty, CMOS levels; phase 1 follows clk high |
-| smp | output | ADC sampling clock, high in phase 1; the ADC samples outp - outn on its falling edge, which follows the falling edge of clk by a few ns and leads the rise of phase 2 by 7.7 ns or more |
+| smp | output | ADC sampling clock, high in phase 1; the ADC samples outp - outn on its falling edge, which follows the falling edge of clk by 52 to 131 ns, because phase 1 is stretched, and leads the rise of phase 2 by 8.3 ns or more |
 | pd | input | power-down, active high; holds vcm and every capacitor plate at vss |
 | hf | input | high in the 100 kHz mode (clk at 1 MHz); raises both OTAs' bias |
 
