@@ -1547,8 +1547,10 @@ the open items.
 8. Verification
 ===============
 
-CI runs ``make test`` from ``.ci/run``: the design, measurement, model and
-layout tests, then ``signoff run`` on ``signoff/sigzbp.toml``, on the
+CI runs ``make test`` from ``.ci/run`` (15.6 minutes on eight cores and
+73.8 CPU-minutes on a clean clone of commit 5f0f78a): the design,
+measurement, model and layout tests, then ``signoff run`` on
+``signoff/sigzbp.toml``, on the
 configurations of the four drawn cells, ``signoff/sigzbp_ref.toml``,
 ``signoff/sigzbp_clkgen.toml``, ``signoff/sigzbp_ota.toml`` and
 ``signoff/sigzbp_scnet.toml``, and on the macro's,
@@ -1652,6 +1654,3 @@ specification, which gates nothing, and the others are the project's own.
    * - scnet_area, scnet_summing_wiring, macro_area
      - The network's area and summing-node wiring and the macro's area are
        over their budgets (sections 5.8 and 5.12).
-   * - macro_ci, ci_budget
-     - CI's wall time and CPU on the macro against 30 minutes and 150
-       CPU-minutes.

@@ -642,7 +642,9 @@ covers it.
        CPU-minutes against 150.
      - HD3 is read later in the same 150-period record, and the macro's
        configuration has one row of its own, the 60-period ring-down's fo.
-     - @MR3RUN@
+     - ``.ci/run`` on a clean clone of commit 5f0f78a: 15.6 minutes of
+       wall time on eight cores and 73.8 minutes of CPU, against 30 minutes
+       and 150 CPU-minutes (README).
    * - MR4
      - minor
      - The network's axis nets leave at its left edge beside s1p, v1p and

@@ -40,13 +40,13 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with t
 
 HD3 is fitted over the whole carrier cycles from five ring time constants after pd falls, and a Hann-windowed FFT of the same samples agrees within 0.43 dB at these corners (the project's row hd3_agree, at most 2 dB; design notes 42 and 50). Every bench that refers its output to the input reads the input a quarter clock period before the ADC's edge, clear of the switches' kick, which lowered every gain by 0.15 to 0.25 dB against the earlier records (design note 49).
 
-The project adds rows of its own, all met in the same run. The 5 kHz carrier (clk 50 kHz) reads fo 5.002 to 5.004 kHz, Q 6.42 to 6.43 and gain 12.01 to 12.08 dB, and the 100 kHz carrier (clk 1 MHz, hf high) fo 98.74 to 100.03 kHz, Q 6.43 to 6.68, the tone's fitted ring Q 6.41 to 6.79 (row ring_q_100k, at most 6.86) and gain 11.80 to 11.85 dB, against windows of 4.85 to 5.15 and 97 to 103 kHz, Q 5 to 7 and 12 +-0.5 dB. With hf high the channel takes 257.5, 224.4 and 331.6 uA at tt, ss_cold and ff_hot against the row's 350 uA. The reference current stays at or below 20 uA, and the OTA's DC gain that the model takes from its block run is at least 66 dB (77.3, 75.5 and 79.0 dB). Each drawn cell has its own configuration with DRC in KLayout and Magic, LVS in netgen, a row and a planted layout fault, and so has the macro, `signoff/sigzbp_macro.toml`, with its LEF check, its wiring table built again from its extraction, and a 60-period ring-down on its extraction (fo 48.5 to 51.5 kHz). All five end SIGNOFF PASS on the same tree: the reference's output current, the clock generator's smallest gap and largest delay (delay 4.15, 7.97 and 2.77 ns), the OTA's gain at vcm +-0.2 V with hf low and high on the drawn reference (75.2 dB at worst at the three corners) and the network's charge ratios.
+The project adds rows of its own, all met in the same run. The 5 kHz carrier (clk 50 kHz) reads fo 5.002 to 5.004 kHz, Q 6.42 to 6.43 and gain 12.01 to 12.08 dB, and the 100 kHz carrier (clk 1 MHz, hf high) fo 98.74 to 100.03 kHz, Q 6.43 to 6.68, the tone's fitted ring Q 6.41 to 6.79 (row ring_q_100k, at most 6.86) and gain 11.80 to 11.85 dB, against windows of 4.85 to 5.15 and 97 to 103 kHz, Q 5 to 7 and 12 +-0.5 dB. With hf high the channel takes 257.5, 224.4 and 331.6 uA at tt, ss_cold and ff_hot against the row's 350 uA. The reference current stays at or below 20 uA, and the OTA's DC gain that the model takes from its block run is at least 66 dB (77.3, 75.5 and 79.0 dB). Each drawn cell has its own configuration with DRC in KLayout and Magic, LVS in netgen, a row and a planted layout fault, and so has the macro, `signoff/sigzbp_macro.toml`, with its LEF check, its wiring table built again from its extraction, and a 60-period ring-down on its extraction (fo 48.5 to 51.5 kHz). All five end SIGNOFF PASS in the same CI: the reference's output current, the clock generator's smallest gap and largest delay (delay 4.15, 7.97 and 2.77 ns), the OTA's gain at vcm +-0.2 V with hf low and high on the drawn reference (75.2 dB at worst at the three corners) and the network's charge ratios.
 
 The stretch rows are printed and gate nothing. Supply rejection reaches 58.6 dB against the stretch aim of 55 dB, and noise 75.0 uVrms against 50 uVrms. The supply current in power-down is 5.9 nA at tt with hf low. Noise is an estimate from the OTAs' .noise and the folded kT/C of each switched capacitor, as the specification asks, and not a transient measurement.
 
 Outside CI, `make crossings` runs every channel bench once at each of seven crossings of the ranges on the extracted macro, and the OTA's gain with hf low and high; the datasheet gives the whole table. Every row of the specification holds there. The open items in `signoff/pending` are, among others, the tone's fitted ring at 100 kHz at ss, 85 C, 1.62 V (Q 6.90 against the plan's 6.86, and 6.95 on two of four mismatch samples at ss_cold), the OTA's gain at ss, 85 C, 1.62 V with low R and C (65.2 dB against 66 dB), the demodulator's share of the 350 uA with hf high (331.6 uA at ff_hot leaves 18.4 uA), the clock generator's delay against the plan's 3 ns, the model's modes, the network's wiring and area, the macro's area, and the CPU time of a clock period.
 
-@CI@
+CI, `.ci/run` on a clean clone of commit 5f0f78a with `../shared` beside it and an empty HOME, took 15.6 minutes of wall time on the eight cores of this 2 GHz machine and 73.8 minutes of CPU (user plus system time of `time bash .ci/run`), against the aims of 30 minutes and 150 CPU-minutes, with every configuration at SIGNOFF PASS and the same figures as the sign-off run above. On the extracted macro a clock period at 500 kHz costs 0.70 to 0.94 s of CPU against 1.72 s with the extracted leaves and estimated wires, which halved CI's time. The transient options of the channel's configuration are held against a reltol 1e-4 reference by `make accuracy` at 500 kHz and `make accuracy_hf` at 1 MHz, and each bench's record ends where its fit no longer moves (design notes 31 to 33 and 41).
 
 The drawn cells are shown below (pictures made by `make layout` from the GDS): the reference (93.0 x 127.3 um), the clock generator (89.9 x 35.6 um), the OTA with its CMFB (101.8 x 205.1 um), the switched-capacitor network (438.0 x 397.6 um) and the macro that places them (928.58 x 445.2 um, 0.413 mm2, its LEF's size).
 
