@@ -45,17 +45,13 @@ build/scnet_extracted.txt: build/gds/sigzbp_scnet.gds python/sigzbp/extracted.py
 # wiring table of the drawn macro, from Magic's extraction of it and of its
 # leaves; make macro_extracted rewrites the committed one, and the macro's
 # sign-off compares it with the one built here
-MACRO_WIRING := cd python && $(PYTHON) -m sigzbp.macro_wiring
-
-macro_extracted: deps build/gds/sigzbp.gds
-	for cell in ota scnet ref clkgen; do signoff extract signoff/sigzbp_$$cell.toml sigzbp_$$cell || exit 1; done
-	signoff extract signoff/sigzbp_macro.toml sigzbp
-	$(MACRO_WIRING)
+macro_extracted: deps build/macro_extracted.txt
+	cp build/macro_extracted.txt python/sigzbp/macro_extracted.txt
 
 build/macro_extracted.txt: build/gds/sigzbp.gds python/sigzbp/macro_wiring.py spice/sigzbp.spice
 	for cell in ota scnet ref clkgen; do signoff extract signoff/sigzbp_$$cell.toml sigzbp_$$cell || exit 1; done
 	signoff extract signoff/sigzbp_macro.toml sigzbp
-	$(MACRO_WIRING) --out $(CURDIR)/$@
+	cd python && $(PYTHON) -m sigzbp.macro_wiring --out $(CURDIR)/$@
 
 # measurement and design tests
 check: deps

@@ -35,11 +35,11 @@ COLUMNS = ["vss", "vdd", "ib", "pd", "vcm"]
 
 # The summing node climbs to met4 on a lane 2.3 um farther from the axis than
 # the middle of the OTA's input column, and drops onto the column 0.5 um inside
-# its near edge. Run at the column's middle height it coupled 2.5 fF to the other half's V1 and
-# 1.9 fF to the OTA's replica fold on one half only; the lane's height was
-# scanned in the macro's extraction from -3.5 to +2.4 um, and -2.3 um is the
-# only one that holds every summing-node budget of plan section 5.3 (design
-# note 48).
+# its near edge. Run at the column's middle height it coupled 2.5 fF to the
+# other half's V1 and 1.9 fF to the OTA's replica fold on one half only. The
+# lane's height was scanned in the macro's extraction from -3.5 to +2.4 um,
+# and -2.3 um is the only one that holds every summing-node budget of plan
+# section 5.3 (design note 48).
 SUMMING_LANE = -2.3
 SUMMING_LAND = 0.5
 
@@ -215,12 +215,12 @@ class Channel:
         columns, the p node to inn and the n node to inp, each on met4 along its
         lane and down onto the column's near edge."""
         for pin, sign in (("inn", 1), ("inp", -1)):
-            end = self.ota.column(pin).center()
+            column = self.ota.column(pin)
+            end = column.center()
             start = self.x(1.0)
             hline("met2", self.edge, start, sign * leave)
             vline("met2", start, sign * leave, end.y)
             hline("met2", start, self.x(self.u_tap), end.y)
-            column = self.ota.column(pin)
             land = column.right - SUMMING_LAND if self.sign < 0 else column.left + SUMMING_LAND
             lane = end.y - sign * SUMMING_LANE
             stack(self.x(self.u_tap), lane, "met2", "met4")

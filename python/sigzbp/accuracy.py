@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import csv
 import math
 import sys
 from dataclasses import dataclass
@@ -65,21 +64,17 @@ def read_values(path):
         return found
     if not path.is_file():
         raise measure.MeasureError(f"no values file {path}")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise measure.MeasureError(f"{path} has no row, where and value columns")
-        found = {}
-        for line in reader:
-            if line["row"] not in TOLERANCES:
-                continue
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise measure.MeasureError(f"{path}: {line['row']} at {line['where']} is {line['value']!r}") from None
-            if not math.isfinite(value):
-                raise measure.MeasureError(f"{path}: {line['row']} at {line['where']} is not finite")
-            found[(line["row"], corner(line["where"]))] = value
+    found = {}
+    for line in measure.value_rows(path):
+        if line["row"] not in TOLERANCES:
+            continue
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise measure.MeasureError(f"{path}: {line['row']} at {line['where']} is {line['value']!r}") from None
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{path}: {line['row']} at {line['where']} is not finite")
+        found[(line["row"], corner(line["where"]))] = value
     if not found:
         raise measure.MeasureError(f"{path} holds no row that a tolerance covers")
     return found

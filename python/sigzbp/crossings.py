@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import csv
 import math
 import sys
 import tomllib
@@ -72,16 +71,12 @@ def values(folder):
         raise measure.MeasureError(f"no values.csv under {folder}")
     found = {}
     for path in files:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-                raise measure.MeasureError(f"{path} has no row, where and value columns")
-            for line in reader:
-                try:
-                    value = float(line["value"])
-                except (TypeError, ValueError):
-                    value = math.nan
-                found.setdefault((line["row"], corner(line["where"])), []).append(value)
+        for line in measure.value_rows(path):
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                value = math.nan
+            found.setdefault((line["row"], corner(line["where"])), []).append(value)
     return found
 
 

@@ -2,6 +2,7 @@
 # measure.py             ring-down fit, sine fit and FFT tones
 # ==============================================================================
 
+import csv
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,6 +24,15 @@ def _clean(values, name, least=8):
 
 
 # ------------------------------------------------------------------ waveform files
+
+def value_rows(path):
+    """The lines of a sign-off's values.csv, each with its row, where and value."""
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise MeasureError(f"{path} has no row, where and value columns")
+        return list(reader)
+
 
 def read_columns(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""

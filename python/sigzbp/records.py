@@ -110,8 +110,8 @@ def periodic(edges, mode, source):
     An edge is found by interpolating smp between the solver's timepoints,
     up to a hundredth of a period apart, which scatters it by a few ns. Taken
     as sample times, that scatter reads as a tone's error on a fit: 1.7 ns
-    rms moved HD3 at 50 kHz by 3 dB. The benches' clock is periodic, so each
-    sample takes its edge's place on the line.
+    rms moved HD3 at 50 kHz by 2.1 to 2.8 dB. The benches' clock is
+    periodic, so each sample takes its edge's place on the line.
     """
     count = np.round((edges - edges[0]) * mode.clock_hz)
     if np.any(np.diff(count) != 1):
