@@ -1389,14 +1389,13 @@ off the 450 kHz image and costs 0.97 dB at the carrier.
 ==========================
 
 Each plot is made by a script under ``doc/plots/`` (``make plots``) from the
-run named in its title. The ring-down and supply rejection plots come from
-the sign-off run of commit c0cefea and ``make mismatch`` on commit c4285f4,
-on the extracted macro. ``make sweeps`` ran on commit 1fd2fcd, before the
-network was drawn, and its plots have not been made again.
+run named in its title, all on the extracted macro. ``make sweeps`` ran on
+commit e40b1b5, the sign-off run is that of commit c0cefea, and ``make
+mismatch`` ran on commit c4285f4, all three on the same circuit.
 
 The ring-down below shows the transistors' ADC samples at tt on the
 extracted macro with the model's output on the same clock edges (model
-bench of the sign-off run).
+bench of ``make sweeps``).
 
 .. image:: sigzbp_ringdown.png
 
@@ -1437,10 +1436,12 @@ that saturates at the slew current. ``make sweeps`` runs the model bench and
 the transistors' tone bench at tt and at ss_cold, the corner with the least
 HD3 margin and the lowest supply rejection, and then the records below.
 
-The records of ``make sweeps`` on commit 1fd2fcd are given below. All of
-them come from the model. The 5th harmonic of 50 kHz folds onto Nyquist,
-where the samples hold only its part in phase with the clock, so HD5 is a
-lower bound.
+The records of ``make sweeps`` on commit e40b1b5 are given below, the model
+taking its OTA and capacitor values from the block runs on the extracted
+leaves and its clock edges from the transistor ring-down of the extracted
+macro. All of them come from the model. The 5th harmonic of 50 kHz folds
+onto Nyquist, where the samples hold only its part in phase with the clock,
+so HD5 is a lower bound.
 
 .. list-table::
    :header-rows: 1
@@ -1450,59 +1451,66 @@ lower bound.
      - ss_cold
      - Unit
    * - Gain at 50 kHz, 20 mVpp
-     - 12.02
+     - 12.01
      - 12.02
      - dB
    * - Phase at 50 kHz
-     - -163.6
      - -163.7
+     - -164.0
      - deg
    * - Gain at 1, 10, 100 and 249.9 kHz
      - -38.6, -18.2, -6.5, -11.5
      - -38.6, -18.2, -6.5, -11.5
      - dB
    * - -3 dB band, interpolated on the 61-point grid
-     - 46.4 to 53.9
-     - 46.3 to 53.9
+     - 46.3 to 54.0
+     - 46.3 to 54.0
      - kHz
    * - HD3 at 20 and at 400 mVpp
-     - -152.5, -93.6
-     - -135.5, -77.9
+     - -167.0, -114.2
+     - -142.2, -84.6
      - dBc
    * - Long spectrum, 200 mVpp, 8000 samples: HD3
-     - -111.3
-     - -94.1
+     - -126.8
+     - -100.7
      - dBc
    * - Long spectrum: HD5 (lower bound)
-     - -133.7
-     - -122.6
+     - -154.8
+     - -131.0
      - dBc
    * - Long spectrum: THD
-     - -111.2
-     - -94.1
+     - -126.8
+     - -100.7
      - dBc
    * - Long spectrum: SFDR
-     - 111.3
-     - 94.1
+     - 126.8
+     - 100.7
      - dB
    * - IM3 of 45 and 55 kHz, 100 mVpp each, at 35 kHz
-     - -107.2
-     - -101.1
+     - -120.2
+     - -109.4
      - dBc
    * - IM3 at 65 kHz
-     - -103.4
-     - -94.9
+     - -116.2
+     - -103.0
      - dBc
    * - 450 kHz tone onto 50 kHz, against the passband gain
      - -0.26
      - -0.26
      - dB
 
+The model sees a 450 kHz tone at the input as the ideal sampled filter
+does, 0.26 dB under the passband gain, while the transistors' alias run
+gives 2.0 and 3.0 dB under it at tt and ss_cold (section 5.13). The
+difference has not been traced.
+
 Where the model and the transistors can be compared on a short record, the
-200 mVpp tone of the tone bench, the model's passband gain is within 0.03 dB
-of the transistors, but its HD3 is far lower. The table below compares
-them on that record (``make sweeps``, tone bench of the transistors and its
-copy in the model).
+200 mVpp tone of the tone bench, the model's passband gain is 0.12 dB above
+the transistors at tt and 0.17 dB at ss_cold, and its HD3 is far lower. The
+gain agreed within 0.03 dB while the transistors' input was read at the
+switches' kick, which raised their gain by about as much (design note 49).
+The table below compares them on that record (``make sweeps``, tone bench of
+the transistors on the extracted macro and its copy in the model).
 
 .. list-table::
    :header-rows: 1
@@ -1513,15 +1521,15 @@ copy in the model).
      - ss_cold, model
      - ss_cold, transistors
    * - Passband gain (dB)
-     - 12.015
-     - 11.988
-     - 12.020
-     - 11.995
-   * - HD3 at the ADC capacitor (dBc)
-     - -112.0
-     - -80.4
-     - -96.1
-     - -73.5
+     - 12.014
+     - 11.898
+     - 12.016
+     - 11.844
+   * - HD3 at the ADC capacitor, steady state (dBc)
+     - -127.7
+     - -79.7
+     - -103.6
+     - -76.8
    * - HD3 at outp - outn before smp falls (dBc)
      -
      - -99.0
@@ -1538,7 +1546,7 @@ V1 saved as well (a copy of the tone bench that is not part of the project,
 on the circuits of commit 155e331, same fit). At tt most of the
 tone bench's HD3 is made by the bench's ADC sampling gate, which the model
 does not carry. At ss_cold the distortion is already on V1, so it is made in
-the filter, and the model misses it by about 23 dB. The model leaves out the
+the filter, and the model misses it by about 27 dB. The model leaves out the
 transmission gates' resistance, which is highest at ss_cold, but no run has
 shown that this is the cause. The model's HD3 and IM3 records are therefore
 lower bounds on the distortion and not predictions of it, and this stands in
