@@ -1390,7 +1390,7 @@ off the 450 kHz image and costs 0.97 dB at the carrier.
 
 Each plot is made by a script under ``doc/plots/`` (``make plots``) from the
 run named in its title, all on the extracted macro. ``make sweeps`` ran on
-commit e40b1b5, the sign-off run is that of commit c0cefea, and ``make
+commit 6e7ba1a, the sign-off run is that of commit c0cefea, and ``make
 mismatch`` ran on commit c4285f4, all three on the same circuit.
 
 The ring-down below shows the transistors' ADC samples at tt on the
@@ -1436,7 +1436,7 @@ that saturates at the slew current. ``make sweeps`` runs the model bench and
 the transistors' tone bench at tt and at ss_cold, the corner with the least
 HD3 margin and the lowest supply rejection, and then the records below.
 
-The records of ``make sweeps`` on commit e40b1b5 are given below, the model
+The records of ``make sweeps`` on commit 6e7ba1a are given below, the model
 taking its OTA and capacitor values from the block runs on the extracted
 leaves and its clock edges from the transistor ring-down of the extracted
 macro. All of them come from the model. The 5th harmonic of 50 kHz folds
