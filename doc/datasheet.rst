@@ -1655,6 +1655,11 @@ specification, which gates nothing, and the others are the project's own.
    * - cpu_budget
      - A clock period of the extracted macro takes 0.70 to 0.94 s of CPU at
        500 kHz, within the 1.0 s budget, but 1.20 to 1.22 s at 1 MHz.
+   * - accuracy_rejection
+     - The chosen transient options read the supply rejection of one
+       mismatch sample 1.15 and 1.27 dB low at tt and ss_cold against the
+       reltol 1e-4 reference, past the 1 dB tolerance; the lowest sample at
+       each corner is within 0.24 dB (design note 51).
    * - supply_window, reset_runs
      - The supply record at ss_cold converges slowest, and a start from
        +-0.4 V on V1 or 10 mV of ripple read up to 1 dB lower (design notes

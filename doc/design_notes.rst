@@ -10,7 +10,7 @@ drawing the switched-capacitor network, notes 31 to 33 from cutting the
 cost of the simulations, notes 34 to 38 from drawing the reference and
 the clock generator, the OTA's gain at the hot low supply and the carrier
 modes, notes 39 to 41 from the 100 kHz mode, note 42 from HD3 on
-the steady state, and notes 43 to 50 from drawing the macro and
+the steady state, and notes 43 to 51 from drawing the macro and
 signing it off.
 
 1. Damping lost with the usual phase assignment
@@ -1674,7 +1674,8 @@ signoff/outside/sigzbp_accuracy.toml ringdown_100k --corner tt,ss_cold
 The tone's fitted ring reads Q 6.819 at the reference and 6.793 at the
 chosen options at ss_cold, 0.4% apart. fo at ss_cold is 0.003% inside its
 tolerance, so the 1 MHz ring-down has no margin for coarser options.
-``make accuracy_hf`` itself was not run again after these two changes.
+``make accuracy_hf`` run again whole after both changes, on commit d9cdb50,
+gives the same table, every row within its tolerance.
 
 42. HD3 read from the start-up ring
 ===================================
@@ -2126,8 +2127,8 @@ at 500 kHz, and the supply rejection by the same amount. The 50 kHz gain
 rows kept their margins (section 5 of the datasheet gives the new figures).
 Read again from the same 1 MHz records, the tone's gain is 11.800 and
 11.795 dB at tt and 11.813 and 11.828 dB at ss_cold, reference and chosen,
-within the accuracy record's 0.02 dB. ``make accuracy`` at 500 kHz was not
-run again after the change.
+within the accuracy record's 0.02 dB. ``make accuracy`` at 500 kHz on the
+extracted macro after the change is note 51.
 
 50. Sample times scattered by the solver's timepoints
 =====================================================
@@ -2153,3 +2154,25 @@ Read again from the same records, ff_cold_highv's fit gives -75.77 dBc
 against the FFT's -75.75 dBc, and the 300-period record -75.76 dBc against
 -75.72 dBc. The other crossings moved by less than 0.01 dB, and the
 ring-down's fo and Q by nothing in the fourth digit.
+
+51. Supply rejection's accuracy on the macro
+============================================
+
+``make accuracy`` was run again at 500 kHz on the extracted macro (commit
+d9cdb50, whose circuit is that of the sign-off of commit c0cefea). Every
+figure of the chosen options lies within its tolerance of the reltol 1e-4
+reference except the rejection of mismatch sample 2, which reads 1.27 dB
+lower at ss_cold (65.47 against 66.74 dB) and 1.15 dB lower at tt (66.80
+against 67.94 dB), against 1 dB. Sample 1, the lowest at both corners,
+moves by 0.24 dB at most, gain and function by 0.003 dB, fo by 0.009%, Q by
+0.006% and HD3 by 0.74 dB. The options of the first sign-off (reltol 1e-3,
+default trtol) move the same tt sample by +6.8 dB, so the samples with the
+smallest leak, a few microvolts, are the ones that the solver's options
+move. The errors of the chosen options lower the figure, and the sample
+that sets each corner's worst rejection is within its tolerance, so no row's
+verdict depends on them, but the record misses its own tolerance and stands
+in the open items (``accuracy_rejection``). On the extracted leaves with
+estimated wires the same record was within (note 31). No attempt at a fix
+yet; a tighter trtol for the supply deck alone is the first to try, at the
+cost of CI time.
+

@@ -46,7 +46,7 @@ The stretch rows are printed and gate nothing. Supply rejection reaches 58.6 dB 
 
 Outside CI, `make crossings` runs every channel bench once at each of seven crossings of the ranges on the extracted macro, and the OTA's gain with hf low and high; the datasheet gives the whole table. Every row of the specification holds there. The open items in `signoff/pending` are, among others, the tone's fitted ring at 100 kHz at ss, 85 C, 1.62 V (Q 6.90 against the plan's 6.86, and 6.95 on two of four mismatch samples at ss_cold), the OTA's gain at ss, 85 C, 1.62 V with low R and C (65.2 dB against 66 dB), the demodulator's share of the 350 uA with hf high (331.6 uA at ff_hot leaves 18.4 uA), the clock generator's delay against the plan's 3 ns, the model's modes, the network's wiring and area, the macro's area, and the CPU time of a clock period.
 
-CI, `.ci/run` on a clean clone of commit 5f0f78a with `../shared` beside it and an empty HOME, took 15.6 minutes of wall time on the eight cores of this 2 GHz machine and 73.8 minutes of CPU (user plus system time of `time bash .ci/run`), against the aims of 30 minutes and 150 CPU-minutes, with every configuration at SIGNOFF PASS and the same figures as the sign-off run above. On the extracted macro a clock period at 500 kHz costs 0.70 to 0.94 s of CPU against 1.72 s with the extracted leaves and estimated wires, which halved CI's time. The transient options of the channel's configuration are held against a reltol 1e-4 reference by `make accuracy` at 500 kHz and `make accuracy_hf` at 1 MHz, and each bench's record ends where its fit no longer moves (design notes 31 to 33 and 41).
+CI, `.ci/run` on a clean clone of commit 5f0f78a with `../shared` beside it and an empty HOME, took 15.6 minutes of wall time on the eight cores of this 2 GHz machine and 73.8 minutes of CPU (user plus system time of `time bash .ci/run`), against the aims of 30 minutes and 150 CPU-minutes, with every configuration at SIGNOFF PASS and the same figures as the sign-off run above. On the extracted macro a clock period at 500 kHz costs 0.70 to 0.94 s of CPU against 1.72 s with the extracted leaves and estimated wires, which halved CI's time. The transient options of the channel's configuration are held against a reltol 1e-4 reference by `make accuracy` at 500 kHz and `make accuracy_hf` at 1 MHz, and each bench's record ends where its fit no longer moves (design notes 31 to 33 and 41). On the macro every figure is within its tolerance but the supply rejection of one mismatch sample at tt and ss_cold, which the chosen options read 1.15 and 1.27 dB low against 1 dB (design note 51, open item `accuracy_rejection`).
 
 The drawn cells are shown below (pictures made by `make layout` from the GDS): the reference (93.0 x 127.3 um), the clock generator (89.9 x 35.6 um), the OTA with its CMFB (101.8 x 205.1 um), the switched-capacitor network (438.0 x 397.6 um) and the macro that places them (928.58 x 445.2 um, 0.413 mm2, its LEF's size).
 
